@@ -1,0 +1,53 @@
+# OPHEL build, tests and sign-off
+
+SHELL := /bin/bash
+BUILD := build
+RTL := rtl/ophel_clock_gate.sv rtl/ophel_dual_edge.sv rtl/ophel_sar.sv
+COSIM := $(BUILD)/cosim/ophel_sar.so
+LOGIC := $(BUILD)/logic/ophel_sar.v
+
+.PHONY: all netlist cosim logic test tt signoff clean
+
+all: netlist cosim logic
+
+# Type out the array netlist and check it against the committed copy.
+netlist: spice/jsdac.spice
+spice/jsdac.spice: spice/jsdac.tcl
+	tclsh spice/jsdac.tcl > $@.new && mv $@.new $@
+
+# Build the SAR logic for d_cosim. Its base name comes only from a .v file,
+# so the library is renamed, and the port order is checked before use.
+cosim: $(COSIM)
+$(COSIM): $(RTL) rtl/ophel_sar_cosim.sv
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ophel_sar_cosim \
+	    $(addprefix $(CURDIR)/,$(RTL) rtl/ophel_sar_cosim.sv) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	grep -q 'VL_DATA(,out_hi,21,0)' $(BUILD)/cosim/_obj_dir/outputs.h
+	test "$$(grep -n VL_DATA $(BUILD)/cosim/_obj_dir/outputs.h | cut -d: -f1 | tr '\n' ' ')" = "2 3 "
+	grep -q 'VL_DATA(,out_lo,21,0)' $(BUILD)/cosim/_obj_dir/outputs.h
+	grep -q 'VL_DATA(8,in_vec,2,0)' $(BUILD)/cosim/_obj_dir/inputs.h
+	mv $(BUILD)/cosim/.so $@
+
+# Synthesise the logic at typical Liberty for its power figure.
+logic: $(LOGIC)
+$(LOGIC): $(RTL) flow/synth.tcl
+	mkdir -p $(BUILD)/logic
+	OPHEL_NETLIST=$@ yosys -c flow/synth.tcl > $(BUILD)/logic/synth.log 2>&1 \
+	    || { tail -20 $(BUILD)/logic/synth.log; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+# Main job: the eight conversions at the typical corner.
+tt: all
+	signoff sim signoff/ophel.toml convert --corner tt
+
+signoff: all
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

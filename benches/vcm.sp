@@ -1,0 +1,94 @@
+VCM buffer: level, current and sampling settle at both rates
+
+.param tfast=312.5n tslow=3.125u
+
+* supplies and reference
+vsupply vdd_pin 0 {vdd}
+rsupply vdd_pin vdd 1
+vref_src vref_pin 0 {vref}
+rref vref_pin vref 200
+cref vref 0 10p
+
+* logic levels: sampling from the start, opened at 0.2 us, then a 0 to 1.0 V step on VIN;
+* the next sample opens Send after 3.5 clock periods
+vsmp_fast lsmp_fast 0 pwl(0 {vdd} 200n {vdd} 205n 0 2u 0 2.005u {vdd})
+vsnd_fast lsnd_fast 0 pwl(0 {vdd} 200n {vdd} 205n 0 2u 0 2.005u {vdd} {2u+3.5*tfast} {vdd} {2u+3.5*tfast+5n} 0)
+vsmp_slow lsmp_slow 0 pwl(0 {vdd} 200n {vdd} 205n 0 3u 0 3.005u {vdd})
+vsnd_slow lsnd_slow 0 pwl(0 {vdd} 200n {vdd} 205n 0 3u 0 3.005u {vdd} {3u+3.5*tslow} {vdd} {3u+3.5*tslow+5n} 0)
+vrate_fast rate_fast_pin 0 {vdd}
+vrate_slow rate_slow_pin 0 0
+vlow low 0 0
+vvin vin_src 0 pwl(0 0 500n 0 505n 1.0)
+
+.subckt rig VIN_SRC VREF VDD LSMP LSND RATE_PIN LOW VCM END INN BUSH VDD_MEAS
+* pin buffers and switch gates
+rrate RATE_PIN rate 1k
+rsmp LSMP lsmp 1k
+rsnd LSND lsnd 1k
+xctrl LOW rate LOW clki ratei rstni lsmp LOW lsnd LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ smp smpb ref refb snd sndb sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 spb1 spb2 spb3 spb4 spb5
++ spb6 spb7 spb8 spb9 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn0 dn1 dn2 dn3 dn4 dn5 dn6
++ dn7 dn8 dn9 lclk VDD 0 ctrlbuf
+* VIN source: 10 kOhm divider and 2 pF pin
+rin VIN_SRC vin 10k
+cin vin 0 2p
+* bias block on its 250 nA sink
+ibias ibias 0 250n
+rbias ibias 0 100meg
+cbias ibias 0 1p
+xbias ibias ratei pbias VDD 0 bias
+* the buffer under test
+xvcm VCM ratei pbias VDD_MEAS 0 vcm
+xsampler vin VREF VCM BUSH busl END INN smp smpb ref refb snd sndb VDD 0 sampler
+* array stand-in, 1024 units of 9.8 fF, bottoms on BUSH
+xarray0 END BUSH cap_cmim w=40.8u l=40.8u
+xarray1 END BUSH cap_cmim w=40.8u l=40.8u
+xarray2 END BUSH cap_cmim w=40.8u l=40.8u
+xarray3 END BUSH cap_cmim w=40.8u l=40.8u
+.ends rig
+
+* own supply ammeters for the two buffers
+vmeas_fast vdd vdd_fast 0
+vmeas_slow vdd vdd_slow 0
+xfast vin_src vref vdd lsmp_fast lsnd_fast rate_fast_pin low vcm_fast end_fast inn_fast bush_fast vdd_fast rig
+xslow vin_src vref vdd lsmp_slow lsnd_slow rate_slow_pin low vcm_slow end_slow inn_slow bush_slow vdd_slow rig
+
+.option method=gear reltol=1e-4
+.control
+save v(vdd) v(vcm_fast) v(vcm_slow) v(end_fast) v(inn_fast) v(bush_fast) v(end_slow) v(inn_slow) v(bush_slow) i(vmeas_fast) i(vmeas_slow)
+tran 2n 15u
+
+* level and current while idle
+meas tran level_fast avg v(vcm_fast) from=1u to=1.9u
+meas tran level_slow avg v(vcm_slow) from=1u to=1.9u
+meas tran vdd_level avg v(vdd) from=1u to=1.9u
+meas tran idd_fast avg i(vmeas_fast) from=1u to=1.9u
+meas tran idd_slow avg i(vmeas_slow) from=1u to=1.9u
+let error_fast = 1000*(level_fast - vdd_level/2)
+let error_slow = 1000*(level_slow - vdd_level/2)
+let vcm_error_mv = max(abs(error_fast), abs(error_slow))
+let vcm_current_fast_ua = 1e6*idd_fast
+let vcm_current_slow_ua = 1e6*idd_slow
+
+* sampled charge error at the instant Send opens: (END - INN) - (bottom - VIN)
+let sample_fast = 2u + 3.5*312.5n
+let sample_slow = 3u + 3.5*3.125u
+let top_fast_wave = v(end_fast) - v(inn_fast)
+let top_slow_wave = v(end_slow) - v(inn_slow)
+meas tran top_fast find top_fast_wave at=$&sample_fast
+meas tran bottom_fast find v(bush_fast) at=$&sample_fast
+meas tran top_slow find top_slow_wave at=$&sample_slow
+meas tran bottom_slow find v(bush_slow) at=$&sample_slow
+let settle_fast_lsb = abs(top_fast - (bottom_fast - 1.0))/0.977m
+let settle_slow_lsb = abs(top_slow - (bottom_slow - 1.0))/0.977m
+
+echo vcm_error_mv = $&vcm_error_mv
+echo vcm_error_fast_mv = $&error_fast
+echo vcm_error_slow_mv = $&error_slow
+echo vcm_current_fast_ua = $&vcm_current_fast_ua
+echo vcm_current_slow_ua = $&vcm_current_slow_ua
+echo settle_fast_lsb = $&settle_fast_lsb
+echo settle_slow_lsb = $&settle_slow_lsb
+.endc
+.end

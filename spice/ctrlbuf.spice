@@ -1,0 +1,120 @@
+* OPHEL control buffers
+.subckt ctrlbuf CLK RATE RSTN CLKI RATEI RSTNI L_SMP L_REF L_SND L_SP1 L_SP2 L_SP3 L_SP4 L_SP5
++ L_SP6 L_SP7 L_SP8 L_SP9 L_UP0 L_UP1 L_UP2 L_UP3 L_UP4 L_UP5 L_UP6 L_UP7 L_UP8 L_UP9 L_DN0 L_DN1
++ L_DN2 L_DN3 L_DN4 L_DN5 L_DN6 L_DN7 L_DN8 L_DN9 L_LCEN SMP SMPB REF REFB SND SNDB SP1 SP2 SP3
++ SP4 SP5 SP6 SP7 SP8 SP9 SPB1 SPB2 SPB3 SPB4 SPB5 SPB6 SPB7 SPB8 SPB9 DP0 DP1 DP2 DP3 DP4 DP5
++ DP6 DP7 DP8 DP9 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 LCLK VDD VSS
+
+* input pins
+XCLK CLKI CLK VDD VSS sg13g2_buf_2
+XRATE RATEI RATE VDD VSS sg13g2_buf_1
+XRSTN RSTNI RSTN VDD VSS sg13g2_buf_1
+
+* latch clock, gated while the clock is low
+XLCLK LCLK CLKI L_LCEN VDD VSS sg13g2_and2_1
+
+* sampling, reference and Send gates
+* Each true line is a buffer and its complement an inverter of the same strength, so the
+* pair differs by one internal stage (0.1 ns at tt, 0.2 ns at ss_cold).
+XSMP SMP L_SMP VDD VSS sg13g2_buf_4
+XSMPB SMPB L_SMP VDD VSS sg13g2_inv_4
+XREF REF L_REF VDD VSS sg13g2_buf_2
+XREFB REFB L_REF VDD VSS sg13g2_inv_2
+XSND SND L_SND VDD VSS sg13g2_buf_4
+XSNDB SNDB L_SND VDD VSS sg13g2_inv_4
+
+* series switches
+* Sp gate area doubles with m: SP9 carries about 0.45 pF and SPB9 about 1.2 pF.
+XSP1 SP1 L_SP1 VDD VSS sg13g2_buf_1
+XSP2 SP2 L_SP2 VDD VSS sg13g2_buf_1
+XSP3 SP3 L_SP3 VDD VSS sg13g2_buf_1
+XSP4 SP4 L_SP4 VDD VSS sg13g2_buf_1
+XSP5 SP5 L_SP5 VDD VSS sg13g2_buf_1
+XSP6 SP6 L_SP6 VDD VSS sg13g2_buf_1
+XSP7 SP7 L_SP7 VDD VSS sg13g2_buf_2
+XSP8 SP8 L_SP8 VDD VSS sg13g2_buf_4
+XSP9 SP9 L_SP9 VDD VSS sg13g2_buf_8
+XSPB1 SPB1 L_SP1 VDD VSS sg13g2_inv_1
+XSPB2 SPB2 L_SP2 VDD VSS sg13g2_inv_1
+XSPB3 SPB3 L_SP3 VDD VSS sg13g2_inv_1
+XSPB4 SPB4 L_SP4 VDD VSS sg13g2_inv_1
+XSPB5 SPB5 L_SP5 VDD VSS sg13g2_inv_1
+XSPB6 SPB6 L_SP6 VDD VSS sg13g2_inv_2
+XSPB7 SPB7 L_SP7 VDD VSS sg13g2_inv_4
+XSPB8 SPB8 L_SP8 VDD VSS sg13g2_inv_8
+XSPB9 SPB9 L_SP9 VDD VSS sg13g2_inv_16
+
+* bottom-plate drivers, PMOS gates
+XDP0 DP0 L_UP0 VDD VSS sg13g2_inv_1
+XDP1 DP1 L_UP1 VDD VSS sg13g2_inv_1
+XDP2 DP2 L_UP2 VDD VSS sg13g2_inv_1
+XDP3 DP3 L_UP3 VDD VSS sg13g2_inv_1
+XDP4 DP4 L_UP4 VDD VSS sg13g2_inv_1
+XDP5 DP5 L_UP5 VDD VSS sg13g2_inv_1
+XDP6 DP6 L_UP6 VDD VSS sg13g2_inv_1
+XDP7 DP7 L_UP7 VDD VSS sg13g2_inv_1
+XDP8 DP8 L_UP8 VDD VSS sg13g2_inv_2
+XDP9 DP9 L_UP9 VDD VSS sg13g2_inv_4
+
+* bottom-plate drivers, NMOS gates
+XDN0 DN0 L_DN0 VDD VSS sg13g2_buf_1
+XDN1 DN1 L_DN1 VDD VSS sg13g2_buf_1
+XDN2 DN2 L_DN2 VDD VSS sg13g2_buf_1
+XDN3 DN3 L_DN3 VDD VSS sg13g2_buf_1
+XDN4 DN4 L_DN4 VDD VSS sg13g2_buf_1
+XDN5 DN5 L_DN5 VDD VSS sg13g2_buf_1
+XDN6 DN6 L_DN6 VDD VSS sg13g2_buf_1
+XDN7 DN7 L_DN7 VDD VSS sg13g2_buf_1
+XDN8 DN8 L_DN8 VDD VSS sg13g2_buf_2
+XDN9 DN9 L_DN9 VDD VSS sg13g2_buf_4
+
+* estimated wire loads
+Cw_CLKI CLKI VSS 5f ; estimated wire load, 50 um
+Cw_RATEI RATEI VSS 5f ; estimated wire load, 50 um
+Cw_RSTNI RSTNI VSS 5f ; estimated wire load, 50 um
+Cw_LCLK LCLK VSS 5f ; estimated wire load, 50 um
+Cw_SMP SMP VSS 10f ; estimated wire load, 100 um to the sampler
+Cw_SMPB SMPB VSS 10f ; estimated wire load, 100 um to the sampler
+Cw_REF REF VSS 8f ; estimated wire load, 80 um to the sampler
+Cw_REFB REFB VSS 8f ; estimated wire load, 80 um to the sampler
+Cw_SND SND VSS 8f ; estimated wire load, 80 um to the sampler
+Cw_SNDB SNDB VSS 8f ; estimated wire load, 80 um to the sampler
+Cw_SP1 SP1 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP2 SP2 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP3 SP3 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP4 SP4 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP5 SP5 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP6 SP6 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP7 SP7 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP8 SP8 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP9 SP9 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB1 SPB1 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB2 SPB2 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB3 SPB3 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB4 SPB4 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB5 SPB5 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB6 SPB6 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB7 SPB7 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB8 SPB8 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SPB9 SPB9 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP0 DP0 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP1 DP1 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP2 DP2 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP3 DP3 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP4 DP4 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP5 DP5 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP6 DP6 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP7 DP7 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP8 DP8 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DP9 DP9 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN0 DN0 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN1 DN1 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN2 DN2 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN3 DN3 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN4 DN4 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN5 DN5 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN6 DN6 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN7 DN7 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN8 DN8 VSS 15f ; estimated wire load, 150 um to the array
+Cw_DN9 DN9 VSS 15f ; estimated wire load, 150 um to the array
+.ends ctrlbuf

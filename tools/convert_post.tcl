@@ -1,0 +1,133 @@
+#!/usr/bin/env tclsh
+# Convert bench figures
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require ophel::energy
+package require ophel::codes
+package require ophel::logic_power
+
+# Conversions in the bench's order: 0 and 7 settle the circuit after reset
+# and after the rate change; the others follow their own input steps.
+set fast_scored {1 2 3 4 5 6}
+set slow_scored {8 9}
+set conversion_count 10
+
+# Nominal cap_cmim density of the kit: 1.5 fF/um^2 and 0.04 fF/um of edge.
+set mim_area 1.5e-15
+set mim_edge 40e-18
+
+proc fail {message} {
+    puts stderr "convert_post: $message"
+    exit 1
+}
+
+# Sum the drawn capacitance of the cap_cmim units inside one subcircuit.
+proc drawn_capacitance {netlist cell} {
+    set channel [open $netlist r]
+    set inside 0
+    set total 0.0
+    set units 0
+    while {[gets $channel line] >= 0} {
+        set line [string tolower [string trim $line]]
+        if {[regexp "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [string match .ends* $line]} {
+            break
+        } elseif {$inside && [regexp {^x\S*\s.*\scap_cmim\s+(.*)$} $line -> parameters]} {
+            if {![regexp {\mw\s*=\s*([0-9.e+-]+)u} $parameters -> width]
+                || ![regexp {\ml\s*=\s*([0-9.e+-]+)u} $parameters -> length]} {
+                close $channel
+                fail "cannot read the size of: $line"
+            }
+            set total [expr {$total + $::mim_area * $width * $length + $::mim_edge * 2 * ($width + $length)}]
+            incr units
+        }
+    }
+    close $channel
+    if {$units == 0} {
+        fail "no cap_cmim unit found in $cell in $netlist"
+    }
+    return [list $total $units]
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_VREF} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vref $env(SIGNOFF_VREF)
+
+if {[catch {
+    set codes_table [::ophel::table::read [file join $folder convert_codes.txt]]
+    set supply [::ophel::table::read [file join $folder convert_supply.txt]]
+    set conversions [::ophel::codes::conversions $codes_table -sample xcore.snd -input vin_source]
+    set ready [::ophel::codes::edges [::ophel::table::column $codes_table time] \
+        [::ophel::table::column $codes_table drdy] 0.6 rise]
+} message]} {
+    fail $message
+}
+if {[llength $conversions] != $conversion_count || [llength $ready] != $conversion_count} {
+    fail "expected $conversion_count conversions, read [llength $conversions] codes and [llength $ready] ready edges"
+}
+
+# Score every conversion that follows its own input step.
+set codes {}
+set expected {}
+foreach index [concat $fast_scored $slow_scored] {
+    lassign [lindex $conversions $index] time input code
+    set ideal [::ophel::codes::ideal $input $vref]
+    lappend codes $code
+    lappend expected $ideal
+    puts [format "conversion %d: sampled at %.4f us, input %.4f V, code %d, ideal %d, error %+d LSB" \
+        $index [expr {$time * 1e6}] $input $code $ideal [expr {$code - $ideal}]]
+}
+lassign [::ophel::codes::worst_error $codes $expected] worst where
+puts "code_error_lsb = [expr {abs($worst)}]"
+
+# Supply energy over whole conversions: ready edges m and n bound conversions m..n-1.
+proc supply_power {supply start stop} {
+    set energy 0.0
+    foreach {voltage current} {vdd_source i(vdd) vref_source i(vref)} {
+        set energy [expr {$energy + [::ophel::energy::window_energy $supply $voltage $current $start $stop]}]
+    }
+    return [expr {$energy / ($stop - $start)}]
+}
+
+if {[catch {
+    set fast_start [lindex $ready [lindex $fast_scored 0]-1]
+    set fast_stop [lindex $ready [lindex $fast_scored end]]
+    set slow_start [lindex $ready [lindex $slow_scored 0]-1]
+    set slow_stop [lindex $ready [lindex $slow_scored end]]
+    set power_fast [supply_power $supply $fast_start $fast_stop]
+    set power_slow [supply_power $supply $slow_start $slow_stop]
+    set charge [::ophel::energy::window_charge $supply i(vref) $fast_start $fast_stop]
+} message]} {
+    fail $message
+}
+
+lassign [drawn_capacitance [file join $folder cells.spice] jsdac] total units
+set per_conversion [expr {$charge / [llength $fast_scored]}]
+puts [format "array: %d units, Ctot %.3f pF" $units [expr {$total * 1e12}]]
+puts [format "reference charge per conversion: %.4f pC" [expr {$per_conversion * 1e12}]]
+
+# Logic power at typical Liberty, replaying each rate's decisions from the
+# conversion before the first scored one.
+if {[catch {
+    set all_codes [lmap entry $conversions {lindex $entry 2}]
+    set fast_codes [lrange $all_codes [lindex $fast_scored 0]-1 [lindex $fast_scored end]]
+    set slow_codes [lrange $all_codes [lindex $slow_scored 0]-1 [lindex $slow_scored end]]
+    set fast_period [expr {($fast_stop - $fast_start) / (16.0 * [llength $fast_scored])}]
+    set slow_period [expr {($slow_stop - $slow_start) / (16.0 * [llength $slow_scored])}]
+    set logic_fast [::ophel::logic_power::measure $fast_codes $fast_period [file join $folder logic_fast]]
+    set logic_slow [::ophel::logic_power::measure $slow_codes $slow_period [file join $folder logic_slow]]
+} message]} {
+    fail $message
+}
+
+foreach {name value} [list analog_power_fast_uw $power_fast analog_power_slow_uw $power_slow \
+        logic_power_fast_uw $logic_fast logic_power_slow_uw $logic_slow \
+        power_fast_uw [expr {$power_fast + $logic_fast}] power_slow_uw [expr {$power_slow + $logic_slow}]] {
+    puts "$name = [format %.4f [expr {$value * 1e6}]]"
+}
+puts "qref_ratio = [format %.4f [expr {$per_conversion / ($total * $vref)}]]"
