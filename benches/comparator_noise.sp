@@ -6,7 +6,8 @@ OPHEL comparator input-referred noise at both rates
 * starts well below the 20 kS/s conversion rate, so flicker noise that moves between
 * conversions is counted, and ends over a hundred times above the output pole at either
 * rate. Hand figure for the preamp: 2nkT/(A*Cout) with n = 1.3, A = 4, Cout = 65 fF gives
-* 0.23 mV at 105 C. The latch part is the input-referred white noise of a replica of the
+* 0.23 mV at 105 C. At ff_hot and RATE=0 the gain falls to about 2.5, which the preamp's
+* switched output cap makes up. The latch part is the input-referred white noise of a replica of the
 * latch input stage (2 x 4kT*gamma/gm), integrated over 1/(2*Tint), where Tint runs from
 * the clock edge until a latch output node leaves VSS; it is referred through the preamp gain.
 
@@ -19,13 +20,12 @@ Ibias ibias 0 250n
 Rbiaspin ibias 0 100meg
 Cbiaspin ibias 0 1p
 
-* rate level and latch clock through kit buffers; the clock rises once, at 50 ns
+* rate level through a kit buffer; the latch clock rises once, at 50 ns, with a 5 ns edge
 Vrate rate_src 0 {rate*vdd}
 Rrate rate_src rate_in 1k
 Xbufrate rate rate_in vdd 0 sg13g2_buf_1
 Vclock clock_src 0 pwl(0 0 50n 0 55n {vdd})
-Rclock clock_src clock_in 1k
-Xbufclock lclk clock_in vdd 0 sg13g2_buf_1
+Rclock clock_src lclk 1k
 
 * TOP at decision 0: two units and 10 fF of parasitic, held at VCM through a noiseless resistor
 Vcm vcm 0 {vdd/2}
@@ -92,10 +92,8 @@ foreach r 0 1
   echo "rate $r: gain $gain, preamp $preamp_mv mV, latch $&latch_mv mV over Tint $&t_int s"
   if $r = 0
     set noise_slow = "$&total_mv"
-    set gain_slow = "$gain"
   else
     set noise_fast = "$&total_mv"
-    set gain_fast = "$gain"
   end
 end
 echo "noise_slow_mv = $noise_slow"

@@ -6,7 +6,7 @@
 XPdiode0 IBIAS PBIAS VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Join the diode gate to its drain through a short poly resistor, because a subcircuit
-* cannot short two ports. About 1.3 kOhm against well over 0.5 pF on PBIAS puts its pole near 200 MHz.
+* cannot short two ports. About 1.3 kOhm against the 0.5 pF or more on PBIAS is harmless.
 XRjoin IBIAS PBIAS VSS rppd w=0.5u l=2u b=0
 
 * nine more units at RATE=0, so one unit carries a tenth of IBIAS

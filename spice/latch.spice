@@ -6,7 +6,8 @@
 XPclk CLKB LCLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNclk CLKB LCLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* tail
+* Tail, long and narrow for a few microamps, so the pair runs near weak inversion and
+* integrates for several nanoseconds; both lower the latch noise
 XPtail TAIL CLKB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input pair, 1 um^2 each for matching; INP above INN slows X1, so Y2 wins
