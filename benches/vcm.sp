@@ -39,7 +39,7 @@ rbias ibias 0 100meg
 cbias ibias 0 1p
 xbias ibias ratei pbias VDD 0 bias
 * the buffer under test
-xvcm VCM ratei pbias VDD_MEAS 0 vcm
+xvcm VCM ratei smp pbias VDD_MEAS 0 vcm
 xsampler vin VREF VCM BUSH busl END INN smp smpb ref refb snd sndb VDD 0 sampler
 * array stand-in, 1024 units of 9.8 fF, bottoms on BUSH
 xarray0 END BUSH cap_cmim w=40.8u l=40.8u
@@ -59,17 +59,31 @@ xslow vin_src vref vdd lsmp_slow lsnd_slow rate_slow_pin low vcm_slow end_slow i
 save v(vdd) v(vcm_fast) v(vcm_slow) v(end_fast) v(inn_fast) v(bush_fast) v(end_slow) v(inn_slow) v(bush_slow) i(vmeas_fast) i(vmeas_slow)
 tran 2n 15u
 
-* level and current while idle
-meas tran level_fast avg v(vcm_fast) from=1u to=1.9u
-meas tran level_slow avg v(vcm_slow) from=1u to=1.9u
+* level and current, idle and late in the sampling phase
+* The level that counts is the one INN and the array take while sampling. At RATE=0
+* the idle level is still recovering from the Send edge at 0.2 us and is only printed.
+let smp_fast_from = 2u + 3*312.5n
+let smp_fast_to = 2u + 3.4*312.5n
+let smp_slow_from = 3u + 3*3.125u
+let smp_slow_to = 3u + 3.4*3.125u
 meas tran vdd_level avg v(vdd) from=1u to=1.9u
-meas tran idd_fast avg i(vmeas_fast) from=1u to=1.9u
-meas tran idd_slow avg i(vmeas_slow) from=1u to=1.9u
-let error_fast = 1000*(level_fast - vdd_level/2)
-let error_slow = 1000*(level_slow - vdd_level/2)
+meas tran idle_fast avg v(vcm_fast) from=1u to=1.9u
+meas tran idle_slow avg v(vcm_slow) from=1u to=1.9u
+meas tran busy_fast avg v(vcm_fast) from=$&smp_fast_from to=$&smp_fast_to
+meas tran busy_slow avg v(vcm_slow) from=$&smp_slow_from to=$&smp_slow_to
+meas tran idd_idle_fast avg i(vmeas_fast) from=1u to=1.9u
+meas tran idd_idle_slow avg i(vmeas_slow) from=1u to=1.9u
+meas tran idd_busy_fast avg i(vmeas_fast) from=$&smp_fast_from to=$&smp_fast_to
+meas tran idd_busy_slow avg i(vmeas_slow) from=$&smp_slow_from to=$&smp_slow_to
+let error_fast = 1000*(busy_fast - vdd_level/2)
+let error_slow = 1000*(busy_slow - vdd_level/2)
+let idle_error_fast = 1000*(idle_fast - vdd_level/2)
+let idle_error_slow = 1000*(idle_slow - vdd_level/2)
 let vcm_error_mv = max(abs(error_fast), abs(error_slow))
-let vcm_current_fast_ua = 1e6*idd_fast
-let vcm_current_slow_ua = 1e6*idd_slow
+
+* average over a conversion: SMP is high for 4.5 of 16 clock periods
+let vcm_current_fast_ua = 1e6*(11.5*idd_idle_fast + 4.5*idd_busy_fast)/16
+let vcm_current_slow_ua = 1e6*(11.5*idd_idle_slow + 4.5*idd_busy_slow)/16
 
 * sampled charge error at the instant Send opens: (END - INN) - (bottom - VIN)
 let sample_fast = 2u + 3.5*312.5n
@@ -86,8 +100,18 @@ let settle_slow_lsb = abs(top_slow - (bottom_slow - 1.0))/0.977m
 echo vcm_error_mv = $&vcm_error_mv
 echo vcm_error_fast_mv = $&error_fast
 echo vcm_error_slow_mv = $&error_slow
+echo vcm_idle_error_fast_mv = $&idle_error_fast
+echo vcm_idle_error_slow_mv = $&idle_error_slow
 echo vcm_current_fast_ua = $&vcm_current_fast_ua
 echo vcm_current_slow_ua = $&vcm_current_slow_ua
+let idle_fast_ua = 1e6*idd_idle_fast
+let busy_fast_ua = 1e6*idd_busy_fast
+let idle_slow_ua = 1e6*idd_idle_slow
+let busy_slow_ua = 1e6*idd_busy_slow
+echo vcm_idle_fast_ua = $&idle_fast_ua
+echo vcm_sampling_fast_ua = $&busy_fast_ua
+echo vcm_idle_slow_ua = $&idle_slow_ua
+echo vcm_sampling_slow_ua = $&busy_slow_ua
 echo settle_fast_lsb = $&settle_fast_lsb
 echo settle_slow_lsb = $&settle_slow_lsb
 .endc

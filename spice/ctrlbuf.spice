@@ -34,15 +34,30 @@ XSP6 SP6 L_SP6 VDD VSS sg13g2_buf_1
 XSP7 SP7 L_SP7 VDD VSS sg13g2_buf_2
 XSP8 SP8 L_SP8 VDD VSS sg13g2_buf_4
 XSP9 SP9 L_SP9 VDD VSS sg13g2_buf_8
-XSPB1 SPB1 L_SP1 VDD VSS sg13g2_inv_1
-XSPB2 SPB2 L_SP2 VDD VSS sg13g2_inv_1
-XSPB3 SPB3 L_SP3 VDD VSS sg13g2_inv_1
-XSPB4 SPB4 L_SP4 VDD VSS sg13g2_inv_1
-XSPB5 SPB5 L_SP5 VDD VSS sg13g2_inv_1
-XSPB6 SPB6 L_SP6 VDD VSS sg13g2_inv_2
-XSPB7 SPB7 L_SP7 VDD VSS sg13g2_inv_4
-XSPB8 SPB8 L_SP8 VDD VSS sg13g2_inv_8
-XSPB9 SPB9 L_SP9 VDD VSS sg13g2_inv_16
+
+* series-switch complements
+* Each pair must open NMOS first, so that its hold-charge dummy sees the channel charge
+* it was sized for. SPB is the NOR of L_SP and a copy of SP9 through five delay cells,
+* so it rises about 2 ns after SP falls and falls with SP rising. One copy serves all
+* nine lines because they all open on the same edge and SP9 closes last: while SP9 is
+* high, every pair is closed.
+XSPD1 SP_DELAY1 SP9 VDD VSS sg13g2_dlygate4sd3_1
+XSPD2 SP_DELAY2 SP_DELAY1 VDD VSS sg13g2_dlygate4sd3_1
+XSPD3 SP_DELAY3 SP_DELAY2 VDD VSS sg13g2_dlygate4sd3_1
+XSPD4 SP_DELAY4 SP_DELAY3 VDD VSS sg13g2_dlygate4sd3_1
+XSPD5 SP_DELAY5 SP_DELAY4 VDD VSS sg13g2_dlygate4sd3_1
+XSPB1 SPB1 L_SP1 SP_DELAY5 VDD VSS sg13g2_nor2_1
+XSPB2 SPB2 L_SP2 SP_DELAY5 VDD VSS sg13g2_nor2_1
+XSPB3 SPB3 L_SP3 SP_DELAY5 VDD VSS sg13g2_nor2_1
+XSPB4 SPB4 L_SP4 SP_DELAY5 VDD VSS sg13g2_nor2_1
+XSPB5 SPB5 L_SP5 SP_DELAY5 VDD VSS sg13g2_nor2_1
+XSPB6 SPB6 L_SP6 SP_DELAY5 VDD VSS sg13g2_nor2_2
+XSPH7 SP_HOLD7 L_SP7 SP_DELAY5 VDD VSS sg13g2_or2_1
+XSPH8 SP_HOLD8 L_SP8 SP_DELAY5 VDD VSS sg13g2_or2_2
+XSPH9 SP_HOLD9 L_SP9 SP_DELAY5 VDD VSS sg13g2_or2_2
+XSPB7 SPB7 SP_HOLD7 VDD VSS sg13g2_inv_4
+XSPB8 SPB8 SP_HOLD8 VDD VSS sg13g2_inv_8
+XSPB9 SPB9 SP_HOLD9 VDD VSS sg13g2_inv_16
 
 * bottom-plate drivers, PMOS gates
 XDP0 DP0 L_UP0 VDD VSS sg13g2_inv_1
@@ -117,4 +132,12 @@ Cw_DN6 DN6 VSS 15f ; estimated wire load, 150 um to the array
 Cw_DN7 DN7 VSS 15f ; estimated wire load, 150 um to the array
 Cw_DN8 DN8 VSS 15f ; estimated wire load, 150 um to the array
 Cw_DN9 DN9 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SP_DELAY1 SP_DELAY1 VSS 0.5f ; estimated wire load
+Cw_SP_DELAY2 SP_DELAY2 VSS 0.5f ; estimated wire load
+Cw_SP_DELAY3 SP_DELAY3 VSS 0.5f ; estimated wire load
+Cw_SP_DELAY4 SP_DELAY4 VSS 0.5f ; estimated wire load
+Cw_SP_DELAY5 SP_DELAY5 VSS 10f ; estimated wire load, 100 um to nine gates
+Cw_SP_HOLD7 SP_HOLD7 VSS 1f ; estimated wire load
+Cw_SP_HOLD8 SP_HOLD8 VSS 1f ; estimated wire load
+Cw_SP_HOLD9 SP_HOLD9 VSS 1f ; estimated wire load
 .ends ctrlbuf

@@ -13,7 +13,7 @@ xctrl CLK RATE RSTN CLKI RATEI RSTNI L_SMP L_REF L_SND L_SP1 L_SP2 L_SP3 L_SP4 L
 
 * bias and common mode
 xbias IBIAS RATEI PBIAS VDD VSS bias
-xvcm VCM RATEI PBIAS VDD VSS vcm
+xvcm VCM RATEI SMP PBIAS VDD VSS vcm
 
 * sampling switches and junction-split array
 xsampler VIN VREF VCM BUSH BUSL END INN SMP SMPB REF REFB SND SNDB VDD VSS sampler
