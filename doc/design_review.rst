@@ -46,8 +46,8 @@ stand in ``signoff/pending``.
        become 1 +/- e LSB.
      - S
      - Each Sp carries a half-width dummy on its group side, clocked in
-       opposite phase. The NMOS must also open about 2 ns before the PMOS,
-       which ctrlbuf does not do yet.
+       opposite phase, and ctrlbuf opens each NMOS about 2 ns before its
+       PMOS.
      - ``code_widths`` (lsb_step_error_lsb), with the planted fault
        ``jsdac_dummy_phase``.
    * - R5
@@ -111,5 +111,6 @@ stand in ``signoff/pending``.
        sampling time constant is about 10 pF times their sum, not 120 ns.
      - S
      - Seen on the first converter run: the follower slewed and codes were up
-       to 7 LSB low. Open: the follower must be sized for the series loop.
+       to 7 LSB low. The follower now boosts its current while sampling;
+       a full-scale step is still not settled to 0.25 LSB (pending).
      - ``vcm`` (settle_fast_lsb) and ``convert``.

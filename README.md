@@ -20,12 +20,12 @@ Figures are from the schematic with estimated wire loads unless marked otherwise
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Code error, eight DC conversions, tt | 7 LSB (not met) | 2 LSB | convert, tt | schematic |
-| Codes at 200 kS/s (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 103, 257, 417, 561, 763, 937 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | schematic |
-| Codes at 20 kS/s (0.02, 0.98 V) | 17, 997 (ideal 20, 1003) | | convert, tt | schematic |
-| Power at 200 kS/s | 17.4 uW (8.96 analog, 8.41 logic) | 20 uW | convert, tt | schematic, logic from OpenSTA |
-| Power at 20 kS/s | 1.93 uW (1.05 analog, 0.88 logic) | 4 uW | convert, tt | schematic, logic from OpenSTA |
-| Reference charge over Ctot*VREF | 0.20 | 0.45 | convert, tt | schematic |
+| Code error, eight DC conversions, tt | 2 LSB (met) | 2 LSB | convert, tt | schematic |
+| Codes at 200 kS/s (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 103, 258, 419, 564, 767, 943 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | schematic |
+| Codes at 20 kS/s (0.02, 0.98 V) | 19, 1001 (ideal 20, 1003) | | convert, tt | schematic |
+| Power at 200 kS/s | 14.9 uW (6.49 analog, 8.42 logic) | 20 uW | convert, tt | schematic, logic from OpenSTA |
+| Power at 20 kS/s | 1.87 uW (0.99 analog, 0.88 logic) | 4 uW | convert, tt | schematic, logic from OpenSTA |
+| Reference charge over Ctot*VREF | 0.197 | 0.45 | convert, tt | schematic |
 | Ctot | 10.0 pF, 1024 units | | convert post script | schematic |
 | Comparator noise, 20 kS/s / 200 kS/s | met at every corner | 0.4 mV | comparator_noise | schematic, .noise estimate |
 | Comparator offset sigma, 30 samples | met at both rates | 4 mV | comparator_offset, tt | schematic |

@@ -20,7 +20,7 @@ Each note gives a failure met while building OPHEL, its cause and its fix.
 
 **TOP reached only about half its ideal step.** The gate capacitance of the closed series switches was about one unit capacitor per Sp1-sized unit, so a(k) was near 0.5. Sp1 was shrunk to 0.45/0.9 um (NMOS/PMOS), which gives a(0) = 0.58 and a(k) = 0.72 to 0.78 later.
 
-**Dummy residual of 1.2 LSB when SP and SPB switch together.** Holes from the PMOS reached the group through the NMOS that was still on. The NMOS must open first: SPB must rise about 2 ns after SP falls. The trim in code_widths assumes this order, and ctrlbuf does not provide it yet.
+**Dummy residual of 1.2 LSB when SP and SPB switch together.** Holes from the PMOS reached the group through the NMOS that was still on. The NMOS must open first: SPB must rise about 2 ns after SP falls. The trim in code_widths assumes this order, and ctrlbuf provides it.
 
 **Dummy residual that depended on switch size.** In the PDK model the channel charge per finger depends on the finger count (2.99 fC at one finger against 2.22 fC per finger asymptotically). Each dummy is built from half of its switch's own fingers at the same finger width, trimmed for the model's edge charge.
 
@@ -34,7 +34,7 @@ Each note gives a failure met while building OPHEL, its cause and its fix.
 
 **VCM offset.** The first follower sat 64 mV above VDD/2 because its PMOS and NMOS gate-source voltages did not cancel. Shorter NMOS channels and a wider PMOS level shifter fixed it.
 
-**VCM slews in the whole converter.** In the first whole-converter run at tt every code was low, by 1 LSB at 0.1 V up to 7 LSB at 0.92 V and by 6 to 7 LSB at 20 kS/s. During sampling VCM sat near 0.50 V instead of 0.60 V and the follower slewed at a few uA, so the VIN pin was still 5 mV from its source 3.4 cycles into sampling, and TOP lagged END by 4.5 mV at the sampling instant because the series pairs conduct poorly 0.1 V below their design point. This is the series loop of design review case C3: the array's 10 pF sits between the input's 10 kOhm and the follower.
+**VCM slews in the whole converter.** In the first whole-converter run at tt every code was low, by 1 LSB at 0.1 V up to 7 LSB at 0.92 V and by 6 to 7 LSB at 20 kS/s. During sampling VCM sat near 0.50 V instead of 0.60 V and the follower slewed at a few uA, so the VIN pin was still 5 mV from its source 3.4 cycles into sampling, and TOP lagged END by 4.5 mV at the sampling instant because the series pairs conduct poorly 0.1 V below their design point. This is the series loop of design review case C3: the array's 10 pF sits between the input's 10 kOhm and the follower. Two fixes brought the tt codes within 2 LSB (power 14.9 uW). First, ctrlbuf now opens each series switch's NMOS about 2 ns before its PMOS, through one shared chain of kit delay cells and a NOR per line; this alone moved the codes from 937/763 to 942/767, and an ideal VCM source gave the same low codes as the old follower. Second, the follower is a class-AB stage whose extra legs are switched in by SMP only while sampling (7.9 uA then, 2.56 uA averaged at 200 kS/s), and a 1 pF filter on the divider, which drifted VCM by 5 to 20 mV/us after start-up, was removed. A full-scale step still leaves 0.41 to 1.69 LSB at the sampling instant over the corners (sampling_settle_fast, pending); with an ideal VCM it is 1.72 LSB at ss_cold, so the rest lies in the switches and the source.
 
 ## Hazard runs on the first cut
 
