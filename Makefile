@@ -6,7 +6,7 @@ RTL := rtl/ophel_clock_gate.sv rtl/ophel_dual_edge.sv rtl/ophel_sar.sv
 COSIM := $(BUILD)/cosim/ophel_sar.so
 LOGIC := $(BUILD)/logic/ophel_sar.v
 
-.PHONY: all netlist cosim logic test tt signoff clean
+.PHONY: all netlist cosim logic test rules tt mismatch signoff crossings clean
 
 all: netlist cosim logic
 
@@ -23,7 +23,7 @@ $(COSIM): $(RTL) rtl/ophel_sar_cosim.sv
 	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module ophel_sar_cosim \
 	    $(addprefix $(CURDIR)/,$(RTL) rtl/ophel_sar_cosim.sv) > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
-	grep -q 'VL_DATA(,out_hi,21,0)' $(BUILD)/cosim/_obj_dir/outputs.h
+	grep -q 'VL_DATA(,out_hi,22,0)' $(BUILD)/cosim/_obj_dir/outputs.h
 	test "$$(grep -n VL_DATA $(BUILD)/cosim/_obj_dir/outputs.h | cut -d: -f1 | tr '\n' ' ')" = "2 3 "
 	grep -q 'VL_DATA(,out_lo,21,0)' $(BUILD)/cosim/_obj_dir/outputs.h
 	grep -q 'VL_DATA(8,in_vec,2,0)' $(BUILD)/cosim/_obj_dir/inputs.h
@@ -39,15 +39,50 @@ $(LOGIC): $(RTL) flow/synth.tcl
 test:
 	tclsh tests/all.tcl
 
+# Check LU.b and the wide-line spacing rules on one layout (make rules GDS=path).
+rules:
+	@test -n "$(GDS)" || { echo "usage: make rules GDS=path" >&2; exit 2; }
+	mkdir -p $(BUILD)/rules
+	klayout -b -r tools/kit_rules.drc -rd input=$(GDS) \
+	    -rd report=$(BUILD)/rules/$(basename $(notdir $(GDS))).lyrdb
+
 # Main job: the eight conversions at the typical corner.
 tt: all
 	signoff sim signoff/ophel.toml convert --corner tt
+
+# Five fixed-seed mismatch samples of the whole converter at tt, outside CI.
+mismatch: all
+	signoff sim signoff/ophel.toml convert --corner tt --samples 5
+	signoff sim signoff/ophel.toml transitions --corner tt --samples 5
 
 signoff: all
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || exit 1; \
 	done
+
+# Run the block benches once at each crossing corner, outside CI, one run at a time
+# (make crossings CROSSING_BENCHES="bias vcm" CROSSING_CORNERS=ss_cold for a part).
+# Every run is given --samples 0, so comparator_offset stays at nominal on one core.
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS ?= ff_low_hot ss_passive_best ff_passive_worst
+CROSSING_BENCHES ?= $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} \
+    bench && /^name/ {gsub(/"/, "", $$3); print $$3; bench = 0}' $(CROSSINGS))
+
+crossings:
+	mkdir -p $(BUILD)/crossings
+	set -o pipefail; { \
+	    for corner in $(CROSSING_CORNERS); do \
+	        for bench in $(CROSSING_BENCHES); do \
+	            echo "== $$bench at $$corner"; \
+	            SECONDS=0; \
+	            signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	                || failed="$$failed $$bench/$$corner"; \
+	            echo "== $$bench at $$corner: $$SECONDS s wall"; \
+	        done; \
+	    done; \
+	    test -z "$$failed" || { echo "missed rows or errors:$$failed"; exit 1; }; \
+	} 2>&1 | tee $(BUILD)/crossings/crossings.log
 
 clean:
 	rm -rf $(BUILD)

@@ -1,148 +1,299 @@
-code_widths: jsdac decision thresholds in a forced-code conversion
+code_widths: array decision thresholds in forced-code conversions at 200 kS/s
 
-* Conversion timing at 200 kS/s: t0 is the rising edge of cycle 15 (sampling start)
-.param tclk = 312.5n
-.param t0 = {2*tclk}
-.param tstop = {t0 + 15.1*tclk}
+.include $ROOT/spice/ophel_core.spice
+
+.param period = 312.5n
+.param rate_level = 1
 .param lsb = {vref/1024}
-
-* Input in LSB, its code, and the complement as the previous conversion's code
-.param vin_lsb = 255.5
-.param code = {floor(vin_lsb)}
-.param previous = {1023 - code}
+.param start = 1u
+.param second = {start + 16*period}
+.param stop_time = {second + 15.25*period}
 .func bitof(value, n) {floor(value/pwr(2, n)) - 2*floor(value/pwr(2, n + 1))}
-.csparam tclk = {tclk}
-.csparam t0 = {t0}
-.csparam tstop = {tstop}
-.csparam code = {code}
+
+.param input1 = 511.5
+.param input2 = 511.5
+.param input3 = 511.5
+.param input4 = 511.5
+.param input5 = 511.5
+.param input6 = 511.5
+.csparam period = {period}
+.csparam second = {second}
+.csparam stop_time = {stop_time}
 .csparam lsb = {lsb}
-.csparam vcm = {vdd/2}
 
-* Supplies, input and reference
-vsupply vdd 0 {vdd}
-vcommon vcm 0 {vdd/2}
-vinput vin_source 0 {vin_lsb*lsb}
-rinput vin_source vin 1k
-vreference vref 0 {vref}
+* One logic line through 1 kOhm that holds its value from each decision to the next
+* conversion's start. It is high while sampling and falls at its release.
+.subckt decided_line line bit=0 decision=0 release=0
+vline source 0 pwl(0 {vdd} {start+release} {vdd} {start+release+5n} 0
++ {start+decision} 0 {start+decision+5n} {bit*vdd} {second} {bit*vdd} {second+5n} {vdd}
++ {second+release} {vdd} {second+release+5n} 0 {second+decision} 0
++ {second+decision+5n} {bit*vdd})
+rline source line 1k
+.ends decided_line
 
-* Bench switches for the buses and END
-.model bench_switch sw vt=0.5 vh=0.1 ron=20 roff=1e12
-s_input_high vin bush smp 0 bench_switch
-s_input_low vin busl smp 0 bench_switch
-s_reference vref bush ref 0 bench_switch
-s_ground 0 busl ref 0 bench_switch
-s_end vcm end snd 0 bench_switch
-vsmp smp 0 pwl(0 0 {t0} 0 {t0+1n} 1 {t0+4.5*tclk} 1 {t0+4.5*tclk+1n} 0)
-vref_on ref 0 pwl(0 1 {t0-0.5*tclk} 1 {t0-0.5*tclk+1n} 0 {t0+5*tclk} 0 {t0+5*tclk+1n} 1)
-vsnd snd 0 pwl(0 1 {t0+3.5*tclk} 1 {t0+3.5*tclk+1n} 0)
+* One line high from each conversion start to a fixed phase
+.subckt phase_line line high_until=0
+vline source 0 pwl(0 {vdd} {start+high_until} {vdd} {start+high_until+5n} 0
++ {second} 0 {second+5n} {vdd} {second+high_until} {vdd} {second+high_until+5n} 0)
+rline source line 1k
+.ends phase_line
 
-* Driver gates of one bottom-plate node: previous code, sampling, release, decision
-.subckt node_gates dp dn bit=0 previous=0 tdecide=1u
-vdp dp_source 0 pwl(0 {vdd*(1-previous)} {t0} {vdd*(1-previous)} {t0+1n} 0
-+ {t0+4.5*tclk} 0 {t0+4.5*tclk+1n} {vdd} {tdecide} {vdd} {tdecide+1n} {vdd*(1-bit)})
-rdp dp_source dp 100
-vdn dn_source 0 pwl(0 {vdd*(1-previous)} {t0} {vdd*(1-previous)} {t0+1n} {vdd}
-+ {t0+4.5*tclk} {vdd} {t0+4.5*tclk+1n} 0 {tdecide} 0 {tdecide+1n} {vdd*(1-bit)})
-rdn dn_source dn 100
-.ends node_gates
+* One converter on its own supply, reference, input and bias, with forced logic lines
+.subckt conversion vin_level=0.5
+.param code = {floor(vin_level/lsb)}
 
-* Gates of one series switch: open after sampling, closed again after its decision.
-* SPB rises 2 ns after SP falls so that the NMOS opens first, as ctrlbuf must ensure.
-.subckt pair_gates sp spb tclose=1u
-vsp sp_source 0 pwl(0 {vdd} {t0+4*tclk} {vdd} {t0+4*tclk+1n} 0 {tclose} 0 {tclose+1n} {vdd})
-rsp sp_source sp 100
-vspb spb_source 0 pwl(0 0 {t0+4*tclk+2n} 0 {t0+4*tclk+3n} {vdd} {tclose} {vdd} {tclose+1n} 0)
-rspb spb_source spb 100
-.ends pair_gates
+* supply, reference and input
+vdd vdd_source 0 {vdd}
+rdd vdd_source vdd 1
+vref vref_source 0 {vref}
+rref vref_source vref 200
+cref vref 0 10p
+vin vin_source 0 {vin_level}
+rin vin_source vin 10k
+cin vin 0 2p
 
-* Node Bi is set at decision 9-i; B0 goes low at cycle 4
-xg0 dp0 dn0 node_gates bit=0 previous=0 tdecide={t0+5*tclk}
-xg1 dp1 dn1 node_gates bit={bitof(code, 1)} previous={bitof(previous, 1)} tdecide={t0+14.5*tclk}
-xg2 dp2 dn2 node_gates bit={bitof(code, 2)} previous={bitof(previous, 2)} tdecide={t0+13.5*tclk}
-xg3 dp3 dn3 node_gates bit={bitof(code, 3)} previous={bitof(previous, 3)} tdecide={t0+12.5*tclk}
-xg4 dp4 dn4 node_gates bit={bitof(code, 4)} previous={bitof(previous, 4)} tdecide={t0+11.5*tclk}
-xg5 dp5 dn5 node_gates bit={bitof(code, 5)} previous={bitof(previous, 5)} tdecide={t0+10.5*tclk}
-xg6 dp6 dn6 node_gates bit={bitof(code, 6)} previous={bitof(previous, 6)} tdecide={t0+9.5*tclk}
-xg7 dp7 dn7 node_gates bit={bitof(code, 7)} previous={bitof(previous, 7)} tdecide={t0+8.5*tclk}
-xg8 dp8 dn8 node_gates bit={bitof(code, 8)} previous={bitof(previous, 8)} tdecide={t0+7.5*tclk}
-xg9 dp9 dn9 node_gates bit={bitof(code, 9)} previous={bitof(previous, 9)} tdecide={t0+6.5*tclk}
+* bias current sunk from the pin
+ibias ibias 0 250n
+rbias ibias 0 100meg
+cbias ibias 0 1p
 
-* Sp(m) closes at the end of decision m-1
-xs1 sp1 spb1 pair_gates tclose={t0+6.5*tclk}
-xs2 sp2 spb2 pair_gates tclose={t0+7.5*tclk}
-xs3 sp3 spb3 pair_gates tclose={t0+8.5*tclk}
-xs4 sp4 spb4 pair_gates tclose={t0+9.5*tclk}
-xs5 sp5 spb5 pair_gates tclose={t0+10.5*tclk}
-xs6 sp6 spb6 pair_gates tclose={t0+11.5*tclk}
-xs7 sp7 spb7 pair_gates tclose={t0+12.5*tclk}
-xs8 sp8 spb8 pair_gates tclose={t0+13.5*tclk}
-xs9 sp9 spb9 pair_gates tclose={t0+14.5*tclk}
+* rate, clock and reset pins
+vrate rate_source 0 {rate_level*vdd}
+rrate rate_source rate 1k
+* The clock leads the lines by 1 ns, as it leads the outputs of the logic.
+vclk clk_source 0 pulse(0 {vdd} {start - 1n} 5n 5n {period/2 - 5n} {period})
+rclk clk_source clk 1k
+vrst rst_source 0 {vdd}
+rrst rst_source rstn 1k
 
-* Array, loaded by the preamp input (estimate)
-xdac top end bush busl dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
-+ sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 spb1 spb2 spb3 spb4 spb5 spb6 spb7 spb8 spb9 vdd 0 jsdac
-cpreamp top 0 5f
+* latch left idle
+vlcen lcen_source 0 0
+rlcen lcen_source l_lcen 1k
 
-.option method=gear reltol=1e-4 noinit
-.save v(top)
+* sampling, Send and bus link
+xsmp l_smp phase_line high_until={3.5*period}
+xsnd l_snd phase_line high_until={4.5*period}
+xlnk l_lnk phase_line high_until={5*period}
+xup0 l_up0 phase_line high_until={5*period}
 
+* reference on from fall 4 to fall 14, and B0 low with it
+vref_on ref_on_source 0 pwl(0 0 {start+5.5*period} 0 {start+5.5*period+5n} {vdd}
++ {start+15.5*period} {vdd} {start+15.5*period+5n} 0 {second+5.5*period} 0
++ {second+5.5*period+5n} {vdd} {second+15.5*period} {vdd} {second+15.5*period+5n} 0)
+rref_on ref_on_source l_ref 1k
+vdn0 dn0_source 0 pwl(0 {vdd} {start+5*period} {vdd} {start+5*period+5n} 0
++ {start+5.5*period} 0 {start+5.5*period+5n} {vdd} {start+15.5*period} {vdd}
++ {start+15.5*period+5n} 0 {second} 0 {second+5n} {vdd} {second+5*period} {vdd}
++ {second+5*period+5n} 0 {second+5.5*period} 0 {second+5.5*period+5n} {vdd})
+rdn0 dn0_source l_dn0 1k
+
+* Series switches: Sp(m) opens with Send and closes at decision m-1
+xsp1 l_sp1 decided_line bit=1 decision={6.5*period} release={4.5*period}
+xsp2 l_sp2 decided_line bit=1 decision={7.5*period} release={4.5*period}
+xsp3 l_sp3 decided_line bit=1 decision={8.5*period} release={4.5*period}
+xsp4 l_sp4 decided_line bit=1 decision={9.5*period} release={4.5*period}
+xsp5 l_sp5 decided_line bit=1 decision={10.5*period} release={4.5*period}
+xsp6 l_sp6 decided_line bit=1 decision={11.5*period} release={4.5*period}
+xsp7 l_sp7 decided_line bit=1 decision={12.5*period} release={4.5*period}
+xsp8 l_sp8 decided_line bit=1 decision={13.5*period} release={4.5*period}
+xsp9 l_sp9 decided_line bit=1 decision={14.5*period} release={4.5*period}
+
+* drivers of B9..B1, decision 9-i on node Bi
+xup9 l_up9 decided_line bit={bitof(code, 9)} decision={6.5*period} release={5*period}
+xup8 l_up8 decided_line bit={bitof(code, 8)} decision={7.5*period} release={5*period}
+xup7 l_up7 decided_line bit={bitof(code, 7)} decision={8.5*period} release={5*period}
+xup6 l_up6 decided_line bit={bitof(code, 6)} decision={9.5*period} release={5*period}
+xup5 l_up5 decided_line bit={bitof(code, 5)} decision={10.5*period} release={5*period}
+xup4 l_up4 decided_line bit={bitof(code, 4)} decision={11.5*period} release={5*period}
+xup3 l_up3 decided_line bit={bitof(code, 3)} decision={12.5*period} release={5*period}
+xup2 l_up2 decided_line bit={bitof(code, 2)} decision={13.5*period} release={5*period}
+xup1 l_up1 decided_line bit={bitof(code, 1)} decision={14.5*period} release={5*period}
+xdn9 l_dn9 decided_line bit={1 - bitof(code, 9)} decision={6.5*period} release={5*period}
+xdn8 l_dn8 decided_line bit={1 - bitof(code, 8)} decision={7.5*period} release={5*period}
+xdn7 l_dn7 decided_line bit={1 - bitof(code, 7)} decision={8.5*period} release={5*period}
+xdn6 l_dn6 decided_line bit={1 - bitof(code, 6)} decision={9.5*period} release={5*period}
+xdn5 l_dn5 decided_line bit={1 - bitof(code, 5)} decision={10.5*period} release={5*period}
+xdn4 l_dn4 decided_line bit={1 - bitof(code, 4)} decision={11.5*period} release={5*period}
+xdn3 l_dn3 decided_line bit={1 - bitof(code, 3)} decision={12.5*period} release={5*period}
+xdn2 l_dn2 decided_line bit={1 - bitof(code, 2)} decision={13.5*period} release={5*period}
+xdn1 l_dn1 decided_line bit={1 - bitof(code, 1)} decision={14.5*period} release={5*period}
+
+xcore vdd 0 vref vin ibias rate clk rstn clki rstni cmp
++ l_smp l_lnk l_ref l_snd l_lcen
++ l_sp1 l_sp2 l_sp3 l_sp4 l_sp5 l_sp6 l_sp7 l_sp8 l_sp9 l_up0 l_up1 l_up2 l_up3 l_up4
++ l_up5 l_up6 l_up7 l_up8 l_up9 l_dn0 l_dn1 l_dn2 l_dn3 l_dn4 l_dn5 l_dn6 l_dn7 l_dn8
++ l_dn9
++ ophel_core
+.ends conversion
+
+xrun1 conversion vin_level={input1*lsb}
+xrun2 conversion vin_level={input2*lsb}
+xrun3 conversion vin_level={input3*lsb}
+xrun4 conversion vin_level={input4*lsb}
+xrun5 conversion vin_level={input5*lsb}
+xrun6 conversion vin_level={input6*lsb}
+
+.option method=gear reltol=1e-4 rshunt=1e14
 .control
 * Each decision k (0..8) is run twice, with the input 0.5 LSB below its threshold near
 * 1/4 of full scale and 0.5 LSB above it near 3/4, so that decision 9 also sits 0.5 LSB
-* from its threshold. Only these near-threshold readings are scored: far from threshold
-* TOP also carries the array's nonlinear parasitic, which moves no threshold, and a 10%
-* error in the estimated gain moves a near-threshold error by only 0.05 LSB.
+* from its threshold. Only these near-threshold readings are scored.
+compose inputs values 511.5 255.5 383.5 319.5 287.5 271.5 263.5 259.5 257.5
++ 512.5 768.5 640.5 704.5 736.5 752.5 760.5 764.5 766.5
+let runs = length(inputs)
+let reading = vector(10*runs)*0
+
+* Convert six inputs at a time and read TOP - TOPR at the ten strobes
+let group = 0
+while group lt runs/6
+  let number = 1
+  while number le 6
+    let level = inputs[group*6 + number - 1]
+    set level_text = "$&level"
+    set number_text = "$&number"
+    alterparam input{$number_text} = $level_text
+    let number = number + 1
+  end
+  reset
+  let first = group*6 + 1
+  let last = first + 5
+  echo "code_widths: conversions $&first to $&last of $&runs"
+  let step = period/50
+  let max_step = period/8
+  save xrun1.xcore.top xrun1.xcore.topr xrun2.xcore.top xrun2.xcore.topr
+  save xrun3.xcore.top xrun3.xcore.topr xrun4.xcore.top xrun4.xcore.topr
+  save xrun5.xcore.top xrun5.xcore.topr xrun6.xcore.top xrun6.xcore.topr
+  tran $&step $&stop_time 0 $&max_step
+  linearize
+  foreach run 1 2 3 4 5 6
+    let difference = v(xrun{$run}.xcore.top) - v(xrun{$run}.xcore.topr)
+    let k = 0
+    while k lt 10
+      let slot = (group*6 + $run - 1)*10 + k
+      let reading[slot] = difference[floor((second + (6 + k)*period)/step + 0.5)]
+      let k = k + 1
+    end
+  end
+  setplot const
+  let group = group + 1
+end
+
+* distances D(k) - VIN of the forced codes, in LSB
+let distance = reading*0
+let run = 0
+while run lt runs
+  let code = floor(inputs[run])
+  let weight = 512
+  let k = 0
+  while k lt 10
+    let distance[run*10 + k] = floor(code/(2*weight))*(2*weight) + weight - inputs[run]
+    let weight = weight/2
+    let k = k + 1
+  end
+  let run = run + 1
+end
+
+* Attenuation a(k): the steps into and out of each decision over those of D, then for
+* decisions 0..4 a fit against D - VIN less the offset that the later decisions give. The
+* fit keeps 4 to 64 LSB where it can, because TOP loads less at large swings.
+let step_gain = vector(10)*0
+let k = 0
+while k lt 10
+  let step_sum = 0
+  let step_count = 0
+  let run = 0
+  while run lt runs
+    let slot = run*10 + k
+    if k gt 0
+      let step_sum = step_sum + (reading[slot] - reading[slot - 1])/((distance[slot] - distance[slot - 1])*lsb)
+      let step_count = step_count + 1
+    end
+    if k lt 9
+      let step_sum = step_sum + (reading[slot + 1] - reading[slot])/((distance[slot + 1] - distance[slot])*lsb)
+      let step_count = step_count + 1
+    end
+    let run = run + 1
+  end
+  let step_gain[k] = step_sum/step_count
+  let k = k + 1
+end
+let shift = vector(runs)*0
+let run = 0
+while run lt runs
+  let shift_sum = 0
+  let k = 5
+  while k lt 10
+    let slot = run*10 + k
+    let shift_sum = shift_sum + distance[slot] - reading[slot]/(step_gain[k]*lsb)
+    let k = k + 1
+  end
+  let shift[run] = shift_sum/5
+  let run = run + 1
+end
+let gain = step_gain
+let k = 0
+while k lt 5
+  let product_sum = 0
+  let square_sum = 0
+  let wide_product_sum = 0
+  let wide_square_sum = 0
+  let run = 0
+  while run lt runs
+    let sampled = distance[run*10 + k] - shift[run]
+    let product = reading[run*10 + k]*sampled*lsb
+    let square = sampled*sampled*lsb*lsb
+    let wide_product_sum = wide_product_sum + product
+    let wide_square_sum = wide_square_sum + square
+    if (abs(sampled) ge 4) and (abs(sampled) le 64)
+      let product_sum = product_sum + product
+      let square_sum = square_sum + square
+    end
+    let run = run + 1
+  end
+  let gain[k] = (square_sum gt 0) ? product_sum/square_sum : wide_product_sum/wide_square_sum
+  let k = k + 1
+end
+let k = 0
+while k lt 10
+  let gain_value = gain[k]
+  echo "attenuation a($&k): $&gain_value"
+  let k = k + 1
+end
+
+* Input-referred error of every decision. The nearest of decisions 0..8 and decision 9
+* are scored, and the error includes the sampling shift.
 let near_sum = 0
 let nine_sum = 0
-let runs = 0
 let worst_error = 0
 let worst_width = 0
-foreach vin 511.5 255.5 383.5 319.5 287.5 271.5 263.5 259.5 257.5 512.5 768.5 640.5 704.5 736.5 752.5 760.5 764.5 766.5
-
-  * Run the conversion
-  alterparam vin_lsb = $vin
-  reset
-  tran 1n $&tstop
-  linearize v(top)
-  echo "input $vin LSB, code $&code"
-
-  * Read TOP at each strobe against a(k)(Dk - vin), a(k) estimated from the drawn array
-  let k = 0
-  let weight = 512
+let run = 0
+while run lt runs
+  let input = inputs[run]
+  let code = floor(input)
+  let shift_now = shift[run]
+  echo "input $&input LSB, code $&code, offset $&shift_now LSB over decisions 5..9"
   let best = 1024
+  let k = 0
   while k lt 10
-    let level = floor(code/(2*weight))*(2*weight) + weight
-    let distance = level - $vin
-    let joined = 2048/(2*weight)*9.8e-15
-    let gain = joined/(1.3*joined + 8e-15)
-    let top_now = v(top)[floor((t0 + (6 + k)*tclk)/1e-9)] - vcm
-    let top_mv = top_now*1e3
-    let ideal_mv = gain*distance*lsb*1e3
-    let error = top_now/(gain*lsb) - distance
-    echo "  decision $&k: D - vin $&distance LSB, top - vcm $&top_mv mV, ideal $&ideal_mv mV, error $&error LSB"
-    if (k lt 9) and (abs(distance) lt best)
-      let best = abs(distance)
+    let slot = run*10 + k
+    let error = reading[slot]/(gain[k]*lsb) - distance[slot]
+    let top_mv = reading[slot]*1e3
+    let distance_now = distance[slot]
+    echo "  decision $&k: D - VIN $&distance_now LSB, TOP - TOPR $&top_mv mV, error $&error LSB"
+    if (k lt 9) and (abs(distance[slot]) lt best)
+      let best = abs(distance[slot])
       let near_error = error
     end
-    if k eq 9
-      let nine_error = error
-    end
     let k = k + 1
-    let weight = weight/2
   end
-
-  * Keep the two near-threshold errors in the constant plot
-  set near_value = "$&near_error"
-  set nine_value = "$&nine_error"
-  setplot const
-  let near_sum = near_sum + $near_value
-  let nine_sum = nine_sum + $nine_value
-  let runs = runs + 1
-  let worst_error = (abs($near_value) gt worst_error) ? abs($near_value) : worst_error
-  let worst_error = (abs($nine_value) gt worst_error) ? abs($nine_value) : worst_error
-  let width = abs(($nine_value) - ($near_value))
+  let nine_error = error
+  let near_sum = near_sum + near_error
+  let nine_sum = nine_sum + nine_error
+  let worst_error = (abs(near_error) gt worst_error) ? abs(near_error) : worst_error
+  let worst_error = (abs(nine_error) gt worst_error) ? abs(nine_error) : worst_error
+  let width = abs(nine_error - near_error)
   let worst_width = (width gt worst_width) ? width : worst_width
-  destroy all
+  let run = run + 1
 end
 
 let decision_error_lsb = worst_error

@@ -32,10 +32,10 @@ Vcm vcm 0 {vdd/2}
 Rtop vcm top 1g noisy=0
 Ctop top 0 30f
 
-* INN on Cinn, driven by the test source
+* INN on the replica's TOP at decision 0, the same load as TOP, driven by the test source
 Vinn inn_src 0 dc {vdd/2} ac 1
 Rinn inn_src inn 1k noisy=0
-Cinn inn 0 1p
+Cinn inn 0 30f
 
 Xbias ibias rate pbias vdd 0 bias
 Xpreamp top inn outp outn rate pbias vdd 0 preamp

@@ -3,9 +3,11 @@ OPHEL comparator offset at both rates
 * The latch is clocked at the rate's frequency and INP searches for the flip point: after
 * each decision INP moves towards it by 6 mV times 0.7^k plus 30 uV. The search covers
 * +/-20 mV, then dithers +/-30 uV about the flip point, and the offset is INP less VCM
-* averaged over the last eight decisions. The 30 uV floor keeps the latch out of deep
-* metastability, which stalled the transient in some mismatch samples.
+* averaged over the last eight decisions. The 30 uV floor keeps the latch away from deep
+* metastability.
 
+* Use trap with the forced time points below: this ran 60 of 60 mismatch samples, while gear
+* stopped with "timestep too small" in a few.
 .option method=trap reltol=1e-4
 
 .param period=312.5n
@@ -15,7 +17,7 @@ OPHEL comparator offset at both rates
 .param ratio=0.7
 .param floor_step=30u
 
-* supply and bias current
+* supply with pin decoupling, and bias current
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Csupply vdd 0 10p
@@ -41,12 +43,12 @@ Rtrack track 0 1e12
 Einp inp_src 0 track 0 1
 Vinp_cm inp_cm inp_src {vdd/2}
 
-* INP through a source resistance onto TOP-like 30 fF; INN on Cinn at VCM
+* Both inputs through a source resistance onto 30 fF, as TOP and the replica's TOP at decision 0
 Rtop inp_cm top 10k
 Ctop top 0 30f
 Vinn inn_src 0 {vdd/2}
 Rinn inn_src inn 10k
-Cinn inn 0 1p
+Cinn inn 0 30f
 
 * Force time points every 0.25 ns while the latch resolves and resets. Left to itself the
 * step grew to about 1 ns during regeneration and the next step failed with "timestep too

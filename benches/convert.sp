@@ -2,19 +2,21 @@ OPHEL whole converter, eight DC conversions with d_cosim logic
 * Six inputs at 200 kS/s, then 2% and 98% of full scale at 20 kS/s. Each input
 * steps 100 ns before its own sampling phase starts, so every scored conversion
 * follows a step. Conversion 0 and the first 20 kS/s conversion (0.5 V) settle
-* the circuit after reset and after the rate change and are not scored.
+* the circuit after reset and after the rate change and are not scored. The
+* scored conversions are listed once, in the control block below.
 
 .include $ROOT/spice/ophel_core.spice
 
-* supplies
-vdd vdd_source 0 {vdd}
+* Ramp the supplies from zero: the operating point of a powered array with every
+* switch open has no solution that ngspice can find.
+vdd vdd_source 0 pwl(0 0 50n {vdd})
 rdd vdd_source vdd 1
-vref vref_source 0 {vref}
+vref vref_source 0 pwl(0 0 50n {vref})
 rref vref_source vref 200
 cref vref 0 10p
 
 * input divider: 10 kOhm Thevenin resistance, 2 pF at the pin
-vin vin_source 0 pwl(0 0.5 5.900u 0.5 5.905u 0.1021 10.900u 0.1021 10.905u 0.2534
+vin vin_source 0 pwl(0 0 50n 0.5 5.900u 0.5 5.905u 0.1021 10.900u 0.1021 10.905u 0.2534
 + 15.900u 0.2534 15.905u 0.4107 20.900u 0.4107 20.905u 0.5518 25.900u 0.5518 25.905u
 + 0.7505 30.900u 0.7505 30.905u 0.9219 35.900u 0.9219 35.905u 0.5 85.900u 0.5 85.905u
 + 0.02 135.900u 0.02 135.905u 0.98)
@@ -34,11 +36,11 @@ vrate rate_source 0 pwl(0 {vdd} 35.8u {vdd} 35.805u 0)
 rrate rate_source rate 1k
 * Reset falls after power-up so that the logic sees the edge its asynchronous
 * reset acts on.
-vrst rst_source 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0 0.9u 0 0.905u {vdd})
+vrst rst_source 0 pwl(0 0 50n {vdd} 0.2u {vdd} 0.205u 0 0.9u 0 0.905u {vdd})
 rrst rst_source rstn 1k
 
 xcore vdd 0 vref vin ibias rate clk rstn clki rstni cmp
-+ l_smp l_ref l_snd l_lcen
++ l_smp l_lnk l_ref l_snd l_lcen
 + l_sp1 l_sp2 l_sp3 l_sp4 l_sp5 l_sp6 l_sp7 l_sp8 l_sp9 l_up0 l_up1 l_up2 l_up3 l_up4
 + l_up5 l_up6 l_up7 l_up8 l_up9 l_dn0 l_dn1 l_dn2 l_dn3 l_dn4 l_dn5 l_dn6 l_dn7 l_dn8
 + l_dn9
@@ -50,30 +52,38 @@ xcore vdd 0 vref vin ibias rate clk rstn clki rstni cmp
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 alogic_in [clki rstni cmp] [dclk drstn dcmp] to_logic
 alogic [dclk drstn dcmp]
-+ [dsmp dref dsnd dlcen dsp9 dsp8 dsp7 dsp6 dsp5 dsp4 dsp3 dsp2 dsp1
++ [dsmp dlnk dref dsnd dlcen dsp9 dsp8 dsp7 dsp6 dsp5 dsp4 dsp3 dsp2 dsp1
 + dup9 dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0 ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3
 + ddn2 ddn1 ddn0 ddrdy ddout9 ddout8 ddout7 ddout6 ddout5 ddout4 ddout3 ddout2 ddout1
 + ddout0 ]
 + logic
-alogic_out [dsmp dref dsnd dlcen dsp9 dsp8 dsp7 dsp6 dsp5 dsp4 dsp3 dsp2 dsp1
+alogic_out [dsmp dlnk dref dsnd dlcen dsp9 dsp8 dsp7 dsp6 dsp5 dsp4 dsp3 dsp2 dsp1
 + dup9 dup8 dup7 dup6 dup5 dup4 dup3 dup2 dup1 dup0 ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3
 + ddn2 ddn1 ddn0 ddrdy ddout9 ddout8 ddout7 ddout6 ddout5 ddout4 ddout3 ddout2 ddout1
 + ddout0 ]
-+ [l_smp l_ref l_snd l_lcen l_sp9 l_sp8 l_sp7 l_sp6 l_sp5 l_sp4 l_sp3 l_sp2 l_sp1
++ [l_smp l_lnk l_ref l_snd l_lcen l_sp9 l_sp8 l_sp7 l_sp6 l_sp5 l_sp4 l_sp3 l_sp2 l_sp1
 + l_up9 l_up8 l_up7 l_up6 l_up5 l_up4 l_up3 l_up2 l_up1 l_up0 l_dn9 l_dn8 l_dn7 l_dn6
 + l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_dn0 drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ]
 + from_logic
 
-.option method=gear reltol=1e-4 rshunt=1e14
-.tran 10n 186.2u 0 5n uic
+* Allow 100 Newton iterations a time point. With the default 10 the run stopped with
+* "timestep too small" at a decision's falling edge at ss_cold, whether the largest
+* step was 20 ns, 2 ns or 1 ns.
+.option method=gear reltol=1e-4 rshunt=1e14 itl4=100
+.tran 10n 186.2u 0 20n
 .control
-save vin_source vin xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vdd) i(vref) vdd_source vref_source
+* conversions scored by tools/convert_post.tcl, counted from the first after reset
+echo "conversions 10" > convert_plan.txt
+echo "fast 1 2 3 4 5 6" >> convert_plan.txt
+echo "slow 8 9" >> convert_plan.txt
+
+save vin_source vin xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vdd) i(vref) vdd_source vref_source
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata convert_supply.txt vdd_source vref_source i(vdd) i(vref)
 linearize
-wrdata convert_codes.txt vin_source xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+wrdata convert_codes.txt vin_source xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

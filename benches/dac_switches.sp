@@ -1,4 +1,4 @@
-dac_switches: jsdac series-switch and driver conductance, open-switch leakage
+dac_switches: jsdac series-switch and driver conductance, open-switch and driver leakage
 
 .param vcm = {vdd/2}
 .param top_offset = 0
@@ -9,7 +9,11 @@ dac_switches: jsdac series-switch and driver conductance, open-switch leakage
 .param closed1 = 1
 .param closed2 = 1
 .param closed9 = 1
+.param drv9_width = 4u
+.param drv1_width = 0.15u
 .csparam vcm = {vcm}
+.csparam drv9_width = {drv9_width}
+.csparam drv1_width = {drv1_width}
 
 * Supply and a common level for every terminal, each with its own offset
 vsupply vdd 0 {vdd}
@@ -39,6 +43,27 @@ xdac top end bush busl dp_off dp_off dp_off dp_off dp_off dp_off dp_off dp_off d
 + sp1 sp2 sp_rest sp_rest sp_rest sp_rest sp_rest sp_rest sp9
 + spb1 spb2 0 0 0 0 0 0 spb9 vdd 0 jsdac
 
+* Copies of the drivers of B9 and B1 as jsdac.tcl draws them, held off as an undecided
+* bottom plate holds them once the reference is on: BUSL at VSS, BUSH at VREF, and
+* 1.0 V from drain to gate. B nodes are internal to the array, so the copies stand in.
+vn_gate n_gate 0 0
+vn_drain n_drain 0 1.0
+vn9_drain n_drain n9_drain 0
+vn9_bulk n9_bulk 0 0
+vn1_drain n_drain n1_drain 0
+vn1_bulk n1_bulk 0 0
+xn9 n9_drain n_gate 0 n9_bulk sg13_lv_nmos w={drv9_width} l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn1 n1_drain n_gate 0 n1_bulk sg13_lv_nmos w={drv1_width} l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+vp_gate p_gate 0 {vdd}
+vp_source p_source 0 {vref}
+vp_drain p_drain 0 {vdd - 1.0}
+vp9_drain p_drain p9_drain 0
+vp9_bulk p9_bulk 0 {vdd}
+vp1_drain p_drain p1_drain 0
+vp1_bulk p1_bulk 0 {vdd}
+xp9 p9_drain p_gate p_source p9_bulk sg13_lv_pmos w={drv9_width} l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp1 p1_drain p_gate p_source p1_bulk sg13_lv_pmos w={drv1_width} l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 .control
 * Series pair: 10 mV across the closed ladder, swept over 0 to 1.0 V. The worst
 * resistance is taken within 30 mV of VCM, where the joined tops sit from decision 4 on
@@ -49,7 +74,7 @@ reset
 dc vlevel 0 1.0 0.005
 let current = abs(i(vtop))
 let sp1_kohm = (v(top) - v(xdac.t1))/current/1e3
-let sp9_kohm = (v(xdac.t8) - v(end))/current/1e3
+let sp9_kohm = (v(xdac.t8) - v(end))/abs(i(vend))/1e3
 let window = abs(v(level) - vcm) le 0.03
 let sp1_ron_max_kohm = vecmax(sp1_kohm*window)
 let sp9_ron_max_kohm = vecmax(sp9_kohm*window)
@@ -142,6 +167,36 @@ echo "sp2_off_pa = $&sp2_off_pa"
 echo "sp9_off_pa = $&sp9_off_pa"
 echo "sp2_group_leak_pa = $&sp2_group_leak_pa"
 echo "sp9_group_leak_pa = $&sp9_group_leak_pa"
+
+* Driver off current, in all and per um of width. The bulk share is the drain junction
+* with gate-induced drain leakage, and the rest leaves through the channel.
+alterparam closed2 = 1
+alterparam closed9 = 1
+alterparam top_offset = 0
+alterparam end_offset = 0
+reset
+op
+let drv9_nmos_off_na = abs(i(vn9_drain))*1e9
+let drv9_pmos_off_na = abs(i(vp9_drain))*1e9
+let drv1_nmos_off_na = abs(i(vn1_drain))*1e9
+let drv1_pmos_off_na = abs(i(vp1_drain))*1e9
+let drv9_nmos_off_na_per_um = drv9_nmos_off_na/(drv9_width*1e6)
+let drv9_pmos_off_na_per_um = drv9_pmos_off_na/(drv9_width*1e6)
+let drv1_nmos_off_na_per_um = drv1_nmos_off_na/(drv1_width*1e6)
+let drv1_pmos_off_na_per_um = drv1_pmos_off_na/(drv1_width*1e6)
+let drv9_nmos_bulk_na = abs(i(vn9_bulk))*1e9
+let drv9_pmos_bulk_na = abs(i(vp9_bulk))*1e9
+let drv1_nmos_bulk_na = abs(i(vn1_bulk))*1e9
+let drv1_pmos_bulk_na = abs(i(vp1_bulk))*1e9
+echo "drv9_nmos_off_na = $&drv9_nmos_off_na"
+echo "drv9_nmos_off_na_per_um = $&drv9_nmos_off_na_per_um"
+echo "drv9_pmos_off_na = $&drv9_pmos_off_na"
+echo "drv9_pmos_off_na_per_um = $&drv9_pmos_off_na_per_um"
+echo "drv1_nmos_off_na = $&drv1_nmos_off_na"
+echo "drv1_nmos_off_na_per_um = $&drv1_nmos_off_na_per_um"
+echo "drv1_pmos_off_na = $&drv1_pmos_off_na"
+echo "drv1_pmos_off_na_per_um = $&drv1_pmos_off_na_per_um"
+echo "Bulk share: driver 9 NMOS $&drv9_nmos_bulk_na nA, PMOS $&drv9_pmos_bulk_na nA; driver 1 NMOS $&drv1_nmos_bulk_na nA, PMOS $&drv1_pmos_bulk_na nA"
 .endc
 
 .end

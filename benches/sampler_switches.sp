@@ -10,19 +10,19 @@ vlevel level 0 0.5
 
 * VIN gate closed, BUSH held 10 mV below VIN
 vdrop level bush_a 10m
-xgate level vref vcm bush_a busl_a vcm vcm vdd 0 0 vdd 0 vdd vdd 0 sampler
+xgate level vref vcm bush_a busl_a vcm vcm vdd 0 vdd 0 0 vdd 0 vdd vdd 0 sampler
 
 * Send closed, END held 5 mV below VCM
 vsend_probe vcm_b vcm 0
-xsend_on 0 vref vcm_b 0 0 end_b inn_b 0 vdd 0 vdd vdd 0 vdd 0 sampler
+xsend_on 0 vref vcm_b 0 0 end_b endr_b 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 sampler
 vend_b end_b_src 0 {vdd/2-5m}
 vend_b_probe end_b end_b_src 0
 
-* Send open, END 0.5 V above and below VCM; the buses and INN are held so that
-* the operating point has no floating node
-xsend_high 0 vref vcm 0 0 end_c vcm 0 vdd 0 vdd 0 vdd vdd 0 sampler
+* Send open, END 0.5 V above and below VCM; the buses and the replica's END are held
+* so that the operating point has no floating node
+xsend_high 0 vref vcm 0 0 end_c vcm 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 sampler
 vend_c end_c vcm_high 0
-xsend_low 0 vref vcm 0 0 end_d vcm 0 vdd 0 vdd 0 vdd vdd 0 sampler
+xsend_low 0 vref vcm 0 0 end_d vcm 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 sampler
 vend_d end_d vcm_low 0
 
 .control

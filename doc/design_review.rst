@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan of OPHEL was read against the specification by reviewers who had no
-part in it. Each finding below was shown with a worked failing case. The table
-gives the case, its severity (S serious, M minor), the fix taken into the
-design and the bench or run that covers it. Rows whose bench is not built yet
+part in it, first as planned (R, C) and again after its second revision, which
+put a replica array on the comparator's second input (N). Each finding below was
+shown with a worked failing case. The table gives the case, its severity (S
+serious, M minor), the fix taken into the design and the bench or run that
+covers it. Rows whose bench is not built yet, or whose figure is not met yet,
 stand in ``signoff/pending``.
 
 .. list-table::
@@ -21,11 +23,12 @@ stand in ``signoff/pending``.
        step, so the first code after a step is 15 to 20 LSB low and 98% after
        2% at 20 kS/s is off by about 260 LSB.
      - S
-     - VCM is a VDD/2 divider with a RATE-scaled follower, INN is sampled onto
-       its own Cinn by a copy of the sampling switch on the same edge, and VREF
-       feeds only the array.
-     - ``convert`` scores every conversion after its own input step. The
-       input-history bench (98% after 2% against 98% after 98%) is pending.
+     - VCM is a VDD/2 divider with a RATE-scaled follower, and VREF feeds only
+       the array. The comparator's second input is the replica array's TOP,
+       sampled by Sinn, a copy of Send, on the same edge (it replaced Cinn).
+     - ``convert`` scores every conversion after its own input step;
+       ``history`` (input_history: 98% after 2% against 98% after 98% at
+       20 kS/s, 0.59 V after 0.41 V at 200 kS/s, every corner).
    * - R2
      - The sampling switch on TOP drains the whole array through Sp1, the
        narrowest switch: 116 LSB of a 0.17 V step stays in the sample at
@@ -45,11 +48,11 @@ stand in ``signoff/pending``.
        decisions 0..8 but no switch is open at decision 9, so code widths
        become 1 +/- e LSB.
      - S
-     - Each Sp carries a half-width dummy on its group side, clocked in
-       opposite phase, and ctrlbuf opens each NMOS about 2 ns before its
-       PMOS.
-     - ``code_widths`` (lsb_step_error_lsb), with the planted fault
-       ``jsdac_dummy_phase``.
+     - First cut: half-width dummies on each Sp. They did not track corners
+       (2.8 LSB at ff_hot), so revision 2 drops them: the replica array carries
+       the same hold charge on the comparator's other input at every decision.
+     - ``code_widths`` (lsb_step_error_lsb, decision_error_lsb), run on both
+       arrays in ophel_core.
    * - R5
      - Offset counted only the input pair, so sigma reached 3.7 to 4.2 mV
        against the 4 mV rows.
@@ -74,17 +77,19 @@ stand in ``signoff/pending``.
      - Sp opening on the edge that releases the bottom plates shares driver
        charge among sections: about 1 LSB near 1/4 and 1/2 of full scale.
      - M
-     - Sp opens at cycle 3 rising, before the drivers release at cycle 3
-       falling.
-     - Major-transitions bench, pending.
+     - Sp opens with Send at cycle 3 falling, the drivers and the bus link
+       release at cycle 4 rising, and the references connect at cycle 4
+       falling, each on its own edge.
+     - ``transitions`` (major_transitions, every corner).
    * - R9
      - The leakage budget used the fast half-cycle and the wrong switch.
      - M
      - Send, Sinn and Sp are series NMOS-PMOS pairs, sized from ss_cold
        conductance and ff_hot leakage together.
-     - ``dac_switches`` (sp2_off_pa, sp9_off_pa) and ``sampler_switches``
-       (send_off_pa); the ff_hot 20 kS/s run is recorded in
-       ``doc/design_notes.md``.
+     - ``dac_switches`` (sp2_off_pa, sp9_off_pa). The first cut's
+       send_off_current row was replaced by ``hold_drift``, which measures the
+       same charge as the difference it makes between TOP and the replica's
+       TOP, since Sinn now matches Send.
    * - R10
      - 25 to 60 flip-flops at 3.2 MHz cost 2.8 to 6.7 uW, not 2 uW.
      - M
@@ -103,14 +108,61 @@ stand in ``signoff/pending``.
        through TOP's parasitic into section 0: about 22 mV at decision 0 for a
        near-Nyquist sine.
      - M
-     - To be decided with the model: open Sp a fixed short delay after Send,
-       and carry this charge term in the model.
-     - Model SNDR near Nyquist, pending with the model.
+     - Revision 2 (N2): the input gate sets the sampling instant and Send and
+       every Sp open one cycle later, so a moving input reaches no section top
+       after the instant. The model carries what is left.
+     - ``ramp`` at tt and ss_cold; model SNDR near Nyquist, pending with the
+       model.
    * - C3
      - The array sits between the input's 10 kOhm and the VCM follower, so the
        sampling time constant is about 10 pF times their sum, not 120 ns.
      - S
      - Seen on the first converter run: the follower slewed and codes were up
-       to 7 LSB low. The follower now boosts its current while sampling;
-       a full-scale step is still not settled to 0.25 LSB (pending).
-     - ``vcm`` (settle_fast_lsb) and ``convert``.
+       to 7 LSB low. The follower boosts its current while Send is closed. A
+       full-scale step still leaves 0.48 LSB at 200 kS/s, tt, because the 10
+       kOhm source and the 10 pF array alone give a 120 ns time constant
+       against a 1.09 us window (pending).
+     - ``vcm`` (settle_fast_lsb, settle_slow_lsb) and ``convert``.
+   * - N1
+     - With each Sp PMOS well on VCM, an input just above mid-scale lifts the
+       unjoined tops 0.46 V above VCM at ff_hot and 20 kS/s. The well diodes
+       conduct, about 6 LSB of charge leaves the DAC's tops but not the
+       replica's.
+     - S
+     - Each PMOS well is tied to the section top its outer diffusion touches
+       (section m for Sp(m), END for Send, the replica's END for Sinn), PMOS
+       towards the later section.
+     - ``hold_drift`` at every corner with 0.49 V and 0.51 V;
+       ``transitions``.
+   * - N2
+     - With Sp opening on Send's edge and switches sized by time, each section
+       samples at its own lag: a -1 dBFS sine near Nyquist reads 511 instead
+       of 520 through mid-scale at 200 kS/s.
+     - S
+     - The input gate opens first and sets the sampling instant, with the
+       bottoms floating as one node. Send, Sinn and Sp open one cycle later.
+       The upper Sp keep a constant R*C rather than the smaller widths that
+       the joins alone allow, because the ladder must settle within that cycle
+       at ss_cold (slowest mode 41 ns, against 135 ns with the smaller
+       widths, in an RC model of the ladder).
+     - ``ramp`` at tt and ss_cold.
+   * - N3
+     - A closed Sp's gate current depends on its node's voltage, so groups that
+       sit above VCM leak unlike the replica's: about 0.4 LSB at decision 3
+       just above 1/16 of full scale.
+     - M
+     - Sp channel area kept small; budgeted under step consistency.
+     - ``hold_drift`` with forced codes 64 and 544.
+   * - N4
+     - The kit's mismatch models do not vary leakage, so the mismatch run
+       cannot show how well the two arrays' leakage matches.
+     - M
+     - A run with one array's Sp 5% wider stands in.
+     - ``hold_drift`` at ff_hot with that change, once, outside CI (pending).
+   * - N5
+     - The replica doubles the array's nodes, so the whole-converter benches
+       grow 1.5 to 2 times and CI reaches its 30-minute aim.
+     - M
+     - Decks save only what they measure, and ``.ci/run`` prints its wall time
+       after each stage.
+     - ``.ci/run``.

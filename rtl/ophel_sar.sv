@@ -1,10 +1,14 @@
 // OPHEL SAR control
 
-module ophel_sar (
+module ophel_sar #(
+  // Conversions after reset whose codes are not flagged by DRDY
+  parameter int Discard = 1
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
   output logic       smp,
+  output logic       link,
   output logic       ref_on,
   output logic       snd,
   output logic       lcen,
@@ -17,9 +21,9 @@ module ophel_sar (
 
   logic [3:0] cycle;
   logic [3:0] next_cycle;
-  logic       sampled;
+  logic [1:0] started;
+  logic       valid;
   logic       done;
-  logic       join_all;
   logic [9:1] set_up;
   logic [9:1] set_down;
   logic       lsb;
@@ -29,36 +33,39 @@ module ophel_sar (
   logic       output_clk;
 
   assign next_cycle = cycle + 4'd1;
+  assign valid = (started > 2'(Discard));
 
-  // count cycles, open the series switches at cycle 3
+  // count cycles and conversions, release the bottom plates at cycle 4
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle    <= 4'd14;
-      sampled  <= 1'b0;
-      join_all <= 1'b0;
-      drdy     <= 1'b0;
+      cycle   <= 4'd14;
+      started <= '0;
+      link    <= 1'b0;
+      drdy    <= 1'b0;
     end else begin
       cycle <= next_cycle;
       if (next_cycle == 4'd15) begin
-        sampled  <= 1'b1;
-        join_all <= 1'b1;
-        drdy     <= done;
-      end else if (next_cycle == 4'd3) begin
-        join_all <= 1'b0;
+        if (!valid) started <= started + 2'd1;
+        link <= 1'b1;
+        drdy <= done;
+      end else if (next_cycle == 4'd4) begin
+        link <= 1'b0;
       end else if (next_cycle == 4'd7) begin
         drdy <= 1'b0;
       end
     end
   end
 
-  // sampling, sampling-switch and reference phases: {smp, snd, ref_on}
+  // Input gate, Send and reference phases: {smp, snd, ref_on}. The input gate
+  // opens first and sets the sampling instant; Send, Sinn and every Sp open one
+  // cycle later, once the ladder has settled with the bottom plates floating.
   always_comb begin
     phase_rise = {smp, snd, ref_on};
     if (next_cycle == 4'd15) phase_rise = 3'b110;
-    if (next_cycle == 4'd4)  phase_rise = 3'b001;
     phase_fall = {smp, snd, ref_on};
-    if (cycle == 4'd2)  phase_fall = 3'b100;
+    if (cycle == 4'd2)  phase_fall = 3'b010;
     if (cycle == 4'd3)  phase_fall = 3'b000;
+    if (cycle == 4'd4)  phase_fall = 3'b001;
     if (cycle == 4'd14) phase_fall = 3'b000;
   end
 
@@ -92,7 +99,7 @@ module ophel_sar (
       end
       if (cycle == 4'd14) begin
         lsb  <= ~cmp;
-        done <= sampled;
+        done <= valid;
       end
     end
   end
@@ -101,9 +108,9 @@ module ophel_sar (
   // or that fall together, so no switch line can glitch.
   always_comb begin
     for (int m = 1; m <= 9; m++)
-      sp[m] = join_all | set_up[10 - m] | set_down[10 - m];
-    up = {set_up, 1'b0} | {10{smp}};
-    dn = {set_down, ref_on} | {10{smp}};
+      sp[m] = snd | set_up[10 - m] | set_down[10 - m];
+    up = {set_up, 1'b0} | {10{link}};
+    dn = {set_down, ref_on} | {10{link}};
   end
 
   // output register, clocked once a conversion

@@ -2,14 +2,14 @@
 
 module ophel_sar_cosim (
   input  logic [2:0]  in_vec,
-  output logic [21:0] out_hi,
+  output logic [22:0] out_hi,
   output logic [21:0] out_lo
 );
 
   // Ports of one width class reach the shim in declaration order, and the
   // d_cosim shim sends each vector MSB first, so the deck sees the
-  // concatenation {out_hi, out_lo} from bit 43 down to bit 0.
-  logic       smp, ref_on, snd, lcen, drdy;
+  // concatenation {out_hi, out_lo} from bit 44 down to bit 0.
+  logic       smp, link, ref_on, snd, lcen, drdy;
   logic [9:1] sp;
   logic [9:0] up, dn, dout;
 
@@ -18,6 +18,7 @@ module ophel_sar_cosim (
     .rst_n (in_vec[1]),
     .cmp   (in_vec[0]),
     .smp   (smp),
+    .link  (link),
     .ref_on(ref_on),
     .snd   (snd),
     .lcen  (lcen),
@@ -28,6 +29,6 @@ module ophel_sar_cosim (
     .drdy  (drdy)
   );
 
-  assign {out_hi, out_lo} = {smp, ref_on, snd, lcen, sp, up, dn, drdy, dout};
+  assign {out_hi, out_lo} = {smp, link, ref_on, snd, lcen, sp, up, dn, drdy, dout};
 
 endmodule

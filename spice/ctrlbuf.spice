@@ -1,9 +1,9 @@
 * OPHEL control buffers
-.subckt ctrlbuf CLK RATE RSTN CLKI RATEI RSTNI L_SMP L_REF L_SND L_SP1 L_SP2 L_SP3 L_SP4 L_SP5
-+ L_SP6 L_SP7 L_SP8 L_SP9 L_UP0 L_UP1 L_UP2 L_UP3 L_UP4 L_UP5 L_UP6 L_UP7 L_UP8 L_UP9 L_DN0 L_DN1
-+ L_DN2 L_DN3 L_DN4 L_DN5 L_DN6 L_DN7 L_DN8 L_DN9 L_LCEN SMP SMPB REF REFB SND SNDB SP1 SP2 SP3
-+ SP4 SP5 SP6 SP7 SP8 SP9 SPB1 SPB2 SPB3 SPB4 SPB5 SPB6 SPB7 SPB8 SPB9 DP0 DP1 DP2 DP3 DP4 DP5
-+ DP6 DP7 DP8 DP9 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 LCLK VDD VSS
+.subckt ctrlbuf CLK RATE RSTN CLKI RATEI RSTNI L_SMP L_LNK L_REF L_SND L_SP1 L_SP2 L_SP3 L_SP4
++ L_SP5 L_SP6 L_SP7 L_SP8 L_SP9 L_UP0 L_UP1 L_UP2 L_UP3 L_UP4 L_UP5 L_UP6 L_UP7 L_UP8 L_UP9 L_DN0
++ L_DN1 L_DN2 L_DN3 L_DN4 L_DN5 L_DN6 L_DN7 L_DN8 L_DN9 L_LCEN SMP SMPB LNK LNKB REF REFB SND SNDB
++ SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SPB1 SPB2 SPB3 SPB4 SPB5 SPB6 SPB7 SPB8 SPB9 DP0 DP1 DP2 DP3
++ DP4 DP5 DP6 DP7 DP8 DP9 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 LCLK VDD VSS
 
 * input pins
 XCLK CLKI CLK VDD VSS sg13g2_buf_2
@@ -13,31 +13,34 @@ XRSTN RSTNI RSTN VDD VSS sg13g2_buf_1
 * latch clock, gated while the clock is low
 XLCLK LCLK CLKI L_LCEN VDD VSS sg13g2_and2_1
 
-* sampling, reference and Send gates
+* input gate, bus link, reference and Send gates
 * Each true line is a buffer and its complement an inverter of the same strength, so the
 * pair differs by one internal stage (0.1 ns at tt, 0.2 ns at ss_cold).
 XSMP SMP L_SMP VDD VSS sg13g2_buf_4
 XSMPB SMPB L_SMP VDD VSS sg13g2_inv_4
+XLNK LNK L_LNK VDD VSS sg13g2_buf_2
+XLNKB LNKB L_LNK VDD VSS sg13g2_inv_2
 XREF REF L_REF VDD VSS sg13g2_buf_2
 XREFB REFB L_REF VDD VSS sg13g2_inv_2
 XSND SND L_SND VDD VSS sg13g2_buf_4
 XSNDB SNDB L_SND VDD VSS sg13g2_inv_4
 
 * series switches
-* Sp gate area doubles with m: SP9 carries about 0.45 pF and SPB9 about 1.2 pF.
+* Each line drives the pair of both arrays. Gate area doubles with m, so SP9 carries
+* about 0.9 pF and SPB9 about 2.4 pF.
 XSP1 SP1 L_SP1 VDD VSS sg13g2_buf_1
 XSP2 SP2 L_SP2 VDD VSS sg13g2_buf_1
 XSP3 SP3 L_SP3 VDD VSS sg13g2_buf_1
 XSP4 SP4 L_SP4 VDD VSS sg13g2_buf_1
 XSP5 SP5 L_SP5 VDD VSS sg13g2_buf_1
-XSP6 SP6 L_SP6 VDD VSS sg13g2_buf_1
-XSP7 SP7 L_SP7 VDD VSS sg13g2_buf_2
-XSP8 SP8 L_SP8 VDD VSS sg13g2_buf_4
-XSP9 SP9 L_SP9 VDD VSS sg13g2_buf_8
+XSP6 SP6 L_SP6 VDD VSS sg13g2_buf_2
+XSP7 SP7 L_SP7 VDD VSS sg13g2_buf_4
+XSP8 SP8 L_SP8 VDD VSS sg13g2_buf_8
+XSP9 SP9 L_SP9 VDD VSS sg13g2_buf_16
 
 * series-switch complements
-* Each pair must open NMOS first, so that its hold-charge dummy sees the channel charge
-* it was sized for. SPB is the NOR of L_SP and a copy of SP9 through five delay cells,
+* Each pair opens NMOS first, so that the PMOS channel charge cannot reach the group
+* through a closed NMOS. SPB is the NOR of L_SP and a copy of SP9 through five delay cells,
 * so it rises about 2 ns after SP falls and falls with SP rising. One copy serves all
 * nine lines because they all open on the same edge and SP9 closes last: while SP9 is
 * high, every pair is closed.
@@ -52,12 +55,13 @@ XSPB3 SPB3 L_SP3 SP_DELAY5 VDD VSS sg13g2_nor2_1
 XSPB4 SPB4 L_SP4 SP_DELAY5 VDD VSS sg13g2_nor2_1
 XSPB5 SPB5 L_SP5 SP_DELAY5 VDD VSS sg13g2_nor2_1
 XSPB6 SPB6 L_SP6 SP_DELAY5 VDD VSS sg13g2_nor2_2
-XSPH7 SP_HOLD7 L_SP7 SP_DELAY5 VDD VSS sg13g2_or2_1
+XSPH7 SP_HOLD7 L_SP7 SP_DELAY5 VDD VSS sg13g2_or2_2
 XSPH8 SP_HOLD8 L_SP8 SP_DELAY5 VDD VSS sg13g2_or2_2
 XSPH9 SP_HOLD9 L_SP9 SP_DELAY5 VDD VSS sg13g2_or2_2
-XSPB7 SPB7 SP_HOLD7 VDD VSS sg13g2_inv_4
-XSPB8 SPB8 SP_HOLD8 VDD VSS sg13g2_inv_8
-XSPB9 SPB9 SP_HOLD9 VDD VSS sg13g2_inv_16
+XSPB7 SPB7 SP_HOLD7 VDD VSS sg13g2_inv_8
+XSPB8 SPB8 SP_HOLD8 VDD VSS sg13g2_inv_16
+XSPB9A SPB9 SP_HOLD9 VDD VSS sg13g2_inv_16
+XSPB9B SPB9 SP_HOLD9 VDD VSS sg13g2_inv_16
 
 * bottom-plate drivers, PMOS gates
 XDP0 DP0 L_UP0 VDD VSS sg13g2_inv_1
@@ -90,28 +94,30 @@ Cw_RSTNI RSTNI VSS 5f ; estimated wire load, 50 um
 Cw_LCLK LCLK VSS 5f ; estimated wire load, 50 um
 Cw_SMP SMP VSS 10f ; estimated wire load, 100 um to the sampler
 Cw_SMPB SMPB VSS 10f ; estimated wire load, 100 um to the sampler
+Cw_LNK LNK VSS 10f ; estimated wire load, 100 um to the sampler
+Cw_LNKB LNKB VSS 10f ; estimated wire load, 100 um to the sampler
 Cw_REF REF VSS 8f ; estimated wire load, 80 um to the sampler
 Cw_REFB REFB VSS 8f ; estimated wire load, 80 um to the sampler
-Cw_SND SND VSS 8f ; estimated wire load, 80 um to the sampler
-Cw_SNDB SNDB VSS 8f ; estimated wire load, 80 um to the sampler
-Cw_SP1 SP1 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP2 SP2 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP3 SP3 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP4 SP4 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP5 SP5 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP6 SP6 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP7 SP7 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP8 SP8 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SP9 SP9 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB1 SPB1 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB2 SPB2 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB3 SPB3 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB4 SPB4 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB5 SPB5 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB6 SPB6 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB7 SPB7 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB8 SPB8 VSS 15f ; estimated wire load, 150 um to the array
-Cw_SPB9 SPB9 VSS 15f ; estimated wire load, 150 um to the array
+Cw_SND SND VSS 12f ; estimated wire load, 80 um to the sampler and 40 um to the follower
+Cw_SNDB SNDB VSS 12f ; estimated wire load, 80 um to the sampler and 40 um to the follower
+Cw_SP1 SP1 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP2 SP2 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP3 SP3 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP4 SP4 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP5 SP5 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP6 SP6 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP7 SP7 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP8 SP8 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SP9 SP9 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB1 SPB1 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB2 SPB2 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB3 SPB3 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB4 SPB4 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB5 SPB5 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB6 SPB6 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB7 SPB7 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB8 SPB8 VSS 30f ; estimated wire load, 300 um to both arrays
+Cw_SPB9 SPB9 VSS 30f ; estimated wire load, 300 um to both arrays
 Cw_DP0 DP0 VSS 15f ; estimated wire load, 150 um to the array
 Cw_DP1 DP1 VSS 15f ; estimated wire load, 150 um to the array
 Cw_DP2 DP2 VSS 15f ; estimated wire load, 150 um to the array

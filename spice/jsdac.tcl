@@ -14,10 +14,6 @@ set drv_w9       4.0
 set drv_w_min    0.15
 set drv_length   0.5
 
-# Set the dummy trim, taken from benches/code_widths.sp at tt
-set dummy_scale     1.06
-set dummy_scale_top 1.22
-
 # Set the estimated wire loads (fF)
 set wire_top      8.0
 set wire_per_unit 0.3
@@ -116,16 +112,23 @@ if {$total != 1024} {
 }
 puts stderr "jsdac.tcl: node Bi carries 2^i units, $total in all"
 
-# Write the series switches with their hold-charge dummies
+# Write the series switches
 puts stderr "jsdac.tcl: writing Sp1..Sp9 and the drivers"
 puts ""
-puts "* Series switches Sp1..Sp9, each 2^(m-1) times Sp1. The NMOS faces the joined group."
-puts "* The dummy, a shorted NMOS on the group side clocked by SPB, takes back the channel"
-puts "* charge that the opening NMOS leaves on the group, so that decision 9, with no open"
-puts "* switch, sees the same hold charge as decisions 0..8. SP must fall before SPB rises."
+puts "* Series switches Sp1..Sp9, each 2^(m-1) times Sp1, NMOS towards the joined group and"
+puts "* PMOS towards section m. Each PMOS sits in its own n-well tied to the section top it"
+puts "* faces, so its one junction that sees a swing is at zero bias."
 puts "* Sp1: 223 kOhm at VCM and 463 kOhm at VCM - 30 mV at ss_cold, so R*Cu is 5 ns."
 puts "* l=0.3u lowers Vthn from 0.55 V to 0.41 V at ss_cold. The PMOS is twice as wide"
 puts "* because it limits the pair below VCM."
+puts "* Every Sp keeps R times its join capacitance near 5 ns. Sizing each join alone by"
+puts "* the half period would allow 3 to 5 times less width above Sp5, but after the input"
+puts "* gate opens the whole ladder must settle within one period at ss_cold, and the"
+puts "* slowest mode of its RC model grows from 41 ns to 135 ns with those widths."
+puts "* The PDK has no n-well diode model. Each well's junction to the substrate is a"
+puts "* capacitor at the density of the kit's n+ to substrate diode (0.94 fF/um^2), which"
+puts "* overstates it, and its leakage is not simulated. The diode model itself, placed"
+puts "* here, slowed the whole-converter transient more than a hundred times."
 for {set m 1} {$m < 10} {incr m} {
     set scale [expr {1 << ($m - 1)}]
     set group [top [expr {$m - 1}]]
@@ -137,14 +140,13 @@ for {set m 1} {$m < 10} {incr m} {
     puts ""
     puts "* Sp$m joins $group to $section"
     mos XSN$m $group SP$m M$m VSS nmos $wn $sp_length $fingers_n
-    mos XSP$m $section SPB$m M$m VDD pmos $wp $sp_length $fingers_p
+    mos XSP$m $section SPB$m M$m $section pmos $wp $sp_length $fingers_p
 
-    # Trim the dummy: the kit model adds about 0.34 finger of channel charge to every
-    # device, so half the fingers alone would hold more than half the charge
-    set trim [expr {$m == 1 ? $dummy_scale_top : $dummy_scale}]
-    set wd [expr {$wn / 2.0 * ($fingers_n + 0.34) / ($fingers_n + 0.68) * $trim}]
-    puts "* dummy: half of XSN$m less the model's edge charge, times [num $trim] for the group's share"
-    mos XSD$m $group SPB$m $group VSS nmos $wd $sp_length [expr {$fingers_n / 2}]
+    # Size the well: 0.31 um beyond the active area, 0.64 um of pitch per finger
+    set well_width [expr {$wp / $fingers_p + 0.62}]
+    set well_length [expr {$fingers_p * ($sp_length + 0.34) + 0.34 + 0.62}]
+    set well_cap [expr {0.937 * $well_length * $well_width + 0.0364 * ($well_length + $well_width)}]
+    puts "Cw_W$m $section VSS [num $well_cap]f"
 }
 
 # Write the bottom-plate drivers

@@ -1,5 +1,5 @@
 * OPHEL common-mode buffer
-.subckt vcm VCM RATE SMP PBIAS VDD VSS
+.subckt vcm VCM RATE SND SNDB PBIAS VDD VSS
 
 * divider, 12 MOhm of rhigh
 * rhigh has five times the sheet resistance of rppd, so 0.1 uA costs a fifth of the area.
@@ -33,30 +33,28 @@ XM2 VDD DIV GP VSS sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XN0 VDD GN VCM VSS sg13_lv_nmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XP0 VSS GP VCM VCM sg13_lv_pmos w=1.6u l=0.3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
-* control inverters
-XISP SMPB SMP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XISN SMPB SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* rate inverter
 XIRP RATEB RATE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIRN RATEB RATE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* sampling legs, switched in their drains while SMP is high
+* sampling legs, switched in their drains while Send is closed
 * Only the tail of the array charge sets the sampling error, and it decays through the
 * 10 kOhm source, the switches and the output resistance in series. At 8 uA (RATE=1)
 * the output is 2.1 kOhm, about 21 ns of the 165 ns time constant on the 10 pF array.
-* SMP is high for 4.5 of 16 clock periods, so a conversion averages about 2.6 uA.
+* Send is closed for 4.5 of 16 clock periods, so a conversion averages about 2.6 uA.
 * At RATE=0 the shifters carry a tenth and only the first quarter of the legs is
 * switched in: 0.35 uA and about 110 kOhm, 1.2 us against the 10.9 us window.
 XNA DA GN VCM VSS sg13_lv_nmos w=12u l=0.2u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XPA EA GP VCM VCM sg13_lv_pmos w=30u l=0.3u ng=5 as=6.12p ad=6.12p ps=38.04u pd=38.04u
-XSA DA SMPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XTA EA SMP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSA DA SNDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTA EA SND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sampling legs at RATE=1 only
 XNF DF GN VCM VSS sg13_lv_nmos w=36u l=0.2u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u
 XPF EF GP VCM VCM sg13_lv_pmos w=90u l=0.3u ng=15 as=16.32p ad=16.32p ps=101.4u pd=101.4u
-XSF DF SMPB SF VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSF DF SNDB SF VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSFR SF RATEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XTF EF SMP TF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTF EF SND TF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XTFR TF RATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output reservoir, 1 pF
@@ -72,7 +70,6 @@ Cw_UMID UMID VSS 0.5f ; estimated wire load
 Cw_NREF NREF VSS 0.5f ; estimated wire load
 Cw_GN GN VSS 3f ; estimated wire load, gates of all legs
 Cw_GP GP VSS 3f ; estimated wire load, gates of all legs
-Cw_SMPB SMPB VSS 1f ; estimated wire load
 Cw_RATEB RATEB VSS 1f ; estimated wire load
 Cw_DA DA VSS 1f ; estimated wire load
 Cw_EA EA VSS 1f ; estimated wire load

@@ -8,19 +8,23 @@ package require ophel::codes
 
 # Write a record of conversions: each entry is {input code}, one conversion
 # every 10 us with the sampling edge at 1 us and the ready line high from
-# 5 us to 8 us, the code changing with the ready line's rise.
+# 5 us to 8 us, the code changing with the ready line's rise. A third element
+# of 0 keeps the ready line low for that conversion.
 proc record {conversions {drop_tail 0}} {
     set rows [list "time vin snd drdy [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {set _ d$bit}]]"]
     set start 0.0
     set code 0
     foreach conversion $conversions {
-        lassign $conversion input next_code
+        lassign $conversion input next_code flagged
+        if {$flagged eq {}} {
+            set flagged 1
+        }
         foreach {offset snd ready} {0.0 1.2 0 0.9e-6 1.2 0 1.0e-6 0 0 4.9e-6 0 0 5.0e-6 0 1.2 7.9e-6 0 1.2 8.0e-6 0 0 9.9e-6 0 0} {
             if {$offset == 5.0e-6} {
                 set code $next_code
             }
             set bits [lmap bit {9 8 7 6 5 4 3 2 1 0} {expr {(($code >> $bit) & 1) * 1.2}}]
-            lappend rows "[expr {$start + $offset}] $input $snd $ready $bits"
+            lappend rows "[expr {$start + $offset}] $input $snd [expr {$ready * $flagged}] $bits"
         }
         set start [expr {$start + 10e-6}]
     }
@@ -36,6 +40,12 @@ test codes-read "codes pair with the input at their own sampling edge" -body {
         list [format %.2f [expr {$time * 1e6}]] [format %.2f $input] $code
     }
 } -result {{0.95 0.30 307} {10.95 0.70 718} {20.95 0.10 101}}
+
+test codes-unflagged "a conversion with no ready rise before the next sample has no code" -body {
+    lmap entry [::ophel::codes::conversions [record {{0.30 307 0} {0.70 718} {0.10 101}}]] {
+        lindex $entry 2
+    }
+} -result {{} 718 101}
 
 test codes-ideal "ideal codes take transitions at whole LSBs" -body {
     lmap input {0.0 0.0009765 0.0009766 0.30 0.5 0.98 1.0 1.2 -0.1} {

@@ -13,6 +13,7 @@ test logic-reset "no output is unknown through reset, and reset opens every swit
         [file join $root benches logic ophel_sar_reset_tb.sv]
     puts "  running the reset test"
     set log [exec vvp -n $image]
+    file delete $image
     if {![regexp -line {^failures = (\d+)$} $log -> failures]} {
         error "reset test printed no failure count:\n$log"
     }

@@ -50,9 +50,11 @@ proc ::ophel::codes::value_at {times values time} {
     }
 }
 
-# Pair every sampling instant (fall of the sampling switch line) with the
-# code that the next rise of the ready line presents, read a settling time
-# after that rise. Returns a list of {sample_time input code}.
+# Pair every sampling instant (fall of the sampling line) with the code that
+# the first rise of the ready line after it presents, read a settling time
+# after that rise. A conversion whose ready rise does not come before the next
+# sampling instant was not flagged by the logic and gets an empty code.
+# Returns a list of {sample_time input code}.
 proc ::ophel::codes::conversions {table args} {
     set options [dict merge {-sample snd -ready drdy -input vin -prefix d -bits 10
         -threshold 0.6 -settle 20e-9} $args]
@@ -68,12 +70,18 @@ proc ::ophel::codes::conversions {table args} {
     }
 
     set result {}
-    foreach sample $samples {
+    foreach sample $samples next [lrange $samples 1 end] {
         set index [lsearch -real -sorted -bisect $rises $sample]
         if {$index + 1 >= [llength $rises]} {
             break
         }
-        set read_time [expr {[lindex $rises [expr {$index + 1}]] + [dict get $options -settle]}]
+        set rise [lindex $rises [expr {$index + 1}]]
+        set entry [list $sample [value_at $times $input $sample]]
+        if {$next ne {} && $rise > $next} {
+            lappend result [lappend entry {}]
+            continue
+        }
+        set read_time [expr {$rise + [dict get $options -settle]}]
         if {$read_time > [lindex $times end]} {
             break
         }
@@ -82,9 +90,9 @@ proc ::ophel::codes::conversions {table args} {
             set level [value_at $times $column $read_time]
             set code [expr {2 * $code + ($level >= $threshold)}]
         }
-        lappend result [list $sample [value_at $times $input $sample] $code]
+        lappend result [lappend entry $code]
     }
-    if {[llength $result] == 0} {
+    if {[llength [lsearch -all -not -exact -index 2 $result {}]] == 0} {
         error "codes: no complete conversion in the record"
     }
     return $result

@@ -6,12 +6,6 @@ package require ophel::energy
 package require ophel::codes
 package require ophel::logic_power
 
-# Conversions in the bench's order: 0 and 7 settle the circuit after reset
-# and after the rate change; the others follow their own input steps.
-set fast_scored {1 2 3 4 5 6}
-set slow_scored {8 9}
-set conversion_count 10
-
 # Nominal cap_cmim density of the kit: 1.5 fF/um^2 and 0.04 fF/um of edge.
 set mim_area 1.5e-15
 set mim_edge 40e-18
@@ -58,17 +52,39 @@ foreach name {SIGNOFF_DIR SIGNOFF_VREF} {
 set folder $env(SIGNOFF_DIR)
 set vref $env(SIGNOFF_VREF)
 
+# Read the scored conversions that the deck lists.
 if {[catch {
-    set codes_table [::ophel::table::read [file join $folder convert_codes.txt]]
-    set supply [::ophel::table::read [file join $folder convert_supply.txt]]
-    set conversions [::ophel::codes::conversions $codes_table -sample xcore.snd -input vin_source]
-    set ready [::ophel::codes::edges [::ophel::table::column $codes_table time] \
-        [::ophel::table::column $codes_table drdy] 0.6 rise]
+    set channel [open [file join $folder convert_plan.txt] r]
+    set plan [split [string trim [read $channel]] \n]
+    close $channel
 } message]} {
     fail $message
 }
-if {[llength $conversions] != $conversion_count || [llength $ready] != $conversion_count} {
-    fail "expected $conversion_count conversions, read [llength $conversions] codes and [llength $ready] ready edges"
+foreach line $plan {
+    switch -- [lindex $line 0] {
+        conversions { set conversion_count [lindex $line 1] }
+        fast { set fast_scored [lrange $line 1 end] }
+        slow { set slow_scored [lrange $line 1 end] }
+        default { fail "unknown line in convert_plan.txt: $line" }
+    }
+}
+foreach name {conversion_count fast_scored slow_scored} {
+    if {![info exists $name]} {
+        fail "convert_plan.txt has no $name"
+    }
+}
+
+if {[catch {
+    set codes_table [::ophel::table::read [file join $folder convert_codes.txt]]
+    set supply [::ophel::table::read [file join $folder convert_supply.txt]]
+    set conversions [::ophel::codes::conversions $codes_table -sample xcore.smp -input vin_source]
+    set starts [::ophel::codes::edges [::ophel::table::column $codes_table time] \
+        [::ophel::table::column $codes_table xcore.smp] 0.6 rise]
+} message]} {
+    fail $message
+}
+if {[llength $conversions] != $conversion_count || [llength $starts] != $conversion_count + 1} {
+    fail "expected $conversion_count conversions, read [llength $conversions] codes and [llength $starts] sampling starts"
 }
 
 # Score every conversion that follows its own input step.
@@ -76,6 +92,9 @@ set codes {}
 set expected {}
 foreach index [concat $fast_scored $slow_scored] {
     lassign [lindex $conversions $index] time input code
+    if {$code eq {}} {
+        fail "conversion $index has no ready edge"
+    }
     set ideal [::ophel::codes::ideal $input $vref]
     lappend codes $code
     lappend expected $ideal
@@ -85,7 +104,7 @@ foreach index [concat $fast_scored $slow_scored] {
 lassign [::ophel::codes::worst_error $codes $expected] worst where
 puts "code_error_lsb = [expr {abs($worst)}]"
 
-# Supply energy over whole conversions: ready edges m and n bound conversions m..n-1.
+# Supply energy over whole conversions: sampling starts m and n bound conversions m..n-1.
 proc supply_power {supply start stop} {
     set energy 0.0
     foreach {voltage current} {vdd_source i(vdd) vref_source i(vref)} {
@@ -95,10 +114,10 @@ proc supply_power {supply start stop} {
 }
 
 if {[catch {
-    set fast_start [lindex $ready [lindex $fast_scored 0]-1]
-    set fast_stop [lindex $ready [lindex $fast_scored end]]
-    set slow_start [lindex $ready [lindex $slow_scored 0]-1]
-    set slow_stop [lindex $ready [lindex $slow_scored end]]
+    set fast_start [lindex $starts [lindex $fast_scored 0]]
+    set fast_stop [lindex $starts [lindex $fast_scored end]+1]
+    set slow_start [lindex $starts [lindex $slow_scored 0]]
+    set slow_stop [lindex $starts [lindex $slow_scored end]+1]
     set power_fast [supply_power $supply $fast_start $fast_stop]
     set power_slow [supply_power $supply $slow_start $slow_stop]
     set charge [::ophel::energy::window_charge $supply i(vref) $fast_start $fast_stop]
@@ -114,7 +133,10 @@ puts [format "reference charge per conversion: %.4f pC" [expr {$per_conversion *
 # Logic power at typical Liberty, replaying each rate's decisions from the
 # conversion before the first scored one.
 if {[catch {
-    set all_codes [lmap entry $conversions {lindex $entry 2}]
+    # The warm-up conversion after reset has no code: replay mid-scale for it.
+    set all_codes [lmap entry $conversions {
+        expr {[lindex $entry 2] eq {} ? 512 : [lindex $entry 2]}
+    }]
     set fast_codes [lrange $all_codes [lindex $fast_scored 0]-1 [lindex $fast_scored end]]
     set slow_codes [lrange $all_codes [lindex $slow_scored 0]-1 [lindex $slow_scored end]]
     set fast_period [expr {($fast_stop - $fast_start) / (16.0 * [llength $fast_scored])}]

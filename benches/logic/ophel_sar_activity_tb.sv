@@ -9,7 +9,7 @@ module ophel_sar_activity_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp = 1'b0;
-  logic       smp, ref_on, snd, lcen, drdy;
+  logic       smp, link, ref_on, snd, lcen, drdy;
   logic [9:1] sp;
   logic [9:0] up, dn, dout;
   logic [9:0] codes [0:15];
@@ -17,7 +17,7 @@ module ophel_sar_activity_tb;
   string      path;
 
   ophel_sar dut (
-    .clk, .rst_n, .cmp, .smp, .ref_on, .snd, .lcen,
+    .clk, .rst_n, .cmp, .smp, .link, .ref_on, .snd, .lcen,
     .\sp[1] (sp[1]), .\sp[2] (sp[2]), .\sp[3] (sp[3]), .\sp[4] (sp[4]), .\sp[5] (sp[5]),
     .\sp[6] (sp[6]), .\sp[7] (sp[7]), .\sp[8] (sp[8]), .\sp[9] (sp[9]),
     .\up[0] (up[0]), .\up[1] (up[1]), .\up[2] (up[2]), .\up[3] (up[3]), .\up[4] (up[4]),

@@ -6,7 +6,7 @@ module ophel_sar_reset_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
   logic       cmp = 1'bx;
-  logic       smp, ref_on, snd, lcen, drdy;
+  logic       smp, link, ref_on, snd, lcen, drdy;
   logic [9:1] sp;
   logic [9:0] up, dn, dout;
   int         failures = 0;
@@ -18,8 +18,8 @@ module ophel_sar_reset_tb;
 
   // Check every output on both clock edges and count what is unknown.
   task automatic check_known(input string when);
-    logic [54:0] outputs;
-    outputs = {smp, ref_on, snd, lcen, sp, up, dn, dout, drdy};
+    logic [55:0] outputs;
+    outputs = {smp, link, ref_on, snd, lcen, sp, up, dn, dout, drdy};
     checks++;
     if ($isunknown(outputs)) begin
       failures++;
@@ -36,7 +36,7 @@ module ophel_sar_reset_tb;
     cmp = 1'b0;
     #1;
     check_known("reset asserted");
-    if ({smp, ref_on, snd, sp, up, dn, lcen, drdy} !== '0) begin
+    if ({smp, link, ref_on, snd, sp, up, dn, lcen, drdy} !== '0) begin
       failures++;
       $display("FAIL reset leaves a switch closed");
     end
@@ -46,9 +46,9 @@ module ophel_sar_reset_tb;
     @(negedge clk) rst_n = 1'b1;
     repeat (16 * 4) begin
       @(posedge clk) cmp = $urandom_range(1);
-      if (drdy && $time < 400 + 2000 + 16 * 312.5) begin
+      if (drdy && $time < 400 + 2000 + 2 * 16 * 312.5) begin
         failures++;
-        $display("FAIL ready before a whole conversion at %0t ns", $time);
+        $display("FAIL ready before the discarded and one whole conversion at %0t ns", $time);
       end
     end
 
@@ -56,7 +56,7 @@ module ophel_sar_reset_tb;
     @(negedge clk) #40 rst_n = 1'b0;
     #1;
     check_known("reset mid conversion");
-    if ({smp, ref_on, snd, sp, up, dn, lcen, drdy} !== '0) begin
+    if ({smp, link, ref_on, snd, sp, up, dn, lcen, drdy} !== '0) begin
       failures++;
       $display("FAIL reset in mid conversion leaves a switch closed");
     end

@@ -1,16 +1,18 @@
 # OPHEL
 
-OPHEL is a 10-bit microwatt successive-approximation ADC, hard IP on IHP SG13G2 in sg13_lv devices, for the housekeeping channel of a power-management chip. It converts a single-ended input over 0 to 1.0 V against a 1.0 V reference at 200 kS/s or 20 kS/s, chosen by the RATE pin, from a 1.08 to 1.32 V supply over -40 to 105 C. Its capacitor DAC is a junction-splitting array (J.-S. Lee and I.-C. Park, "Capacitor Array Structure and Switch Control for Energy-Efficient SAR Analog-to-Digital Converters", Section III): binary sections of cap_cmim units whose top plates are joined in series, one section per decision, so a bottom plate moves only once and the reference charge is set by the final code alone.
+OPHEL is a 10-bit microwatt successive-approximation ADC, hard IP on IHP SG13G2 in sg13_lv devices, for the housekeeping channel of a power-management chip. It converts a single-ended input over 0 to 1.0 V against a 1.0 V reference at 200 kS/s or 20 kS/s, chosen by the RATE pin, from a 1.08 to 1.32 V supply over -40 to 105 C. Its capacitor DAC is a junction-splitting array (J.-S. Lee and I.-C. Park, "Capacitor Array Structure and Switch Control for Energy-Efficient SAR Analog-to-Digital Converters", Section III): binary sections of cap_cmim units whose top plates are joined in series, one section per decision, so a bottom plate moves only once and the reference charge is set by the final code alone. The comparator's second input is the top of a replica array that never switches its bottom plates, so the switch charge and leakage of the floating tops reach both inputs.
 
 ```
- VIN --TG--+ BUSH ------------------------------ (+1 unit)              VDD/2 divider -- follower -- VCM
- VREF -Sref+  |                                                                        |        |
- VSS --Sgnd-- BUSL   drivers: 10 split-gate pairs B0..B9                     Send (END)|   Sinn |
-              +----- B0 .. B9 -- J-S array: sections 0..9, Sp1..Sp9 -- END -----------+   INN -+-- Cinn
-                                              | TOP (section 0)           +---------+    |
-                                              +---------------------------+ preamp  +----+
- IBIAS -- bias (PMOS diode, RATE: x1 / x0.1 per unit) --------------------> weak inv +--> StrongARM -- CMP
- CLK, RST_N -- ophel_sar (SystemVerilog, d_cosim) -- ctrlbuf -- every switch gate +---------+     latch
+ VIN --TG--+ BUSH ---------------------------- (+1 unit)                  VDD/2 divider -- follower -- VCM
+ VREF -Sref+  |                                                                        |         |
+ VSS --Sgnd-- BUSL   drivers: 10 split-gate pairs B0..B9                     Send (END)|   Sinn  | (ENDR)
+              +----- B0 .. B9 -- J-S array: sections 0..9, Sp1..Sp9 -- END --------+         |
+                                              | TOP                                          |
+                     replica J-S array, bottoms on VSS, same SP lines -- ENDR ---------------+
+                                              | TOPR
+                                              +------------+        +---------+
+ IBIAS -- bias (PMOS diode, RATE: x1 / x0.1 per unit) ---->| preamp  +------> StrongARM -- CMP
+ CLK, RST_N -- ophel_sar (SystemVerilog, d_cosim) -- ctrlbuf -- every switch gate +---------+   latch
                                        +-- DOUT[9:0], DRDY
 ```
 
@@ -21,17 +23,19 @@ Figures are from the schematic with estimated wire loads unless marked otherwise
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | Code error, eight DC conversions, tt | 2 LSB (met) | 2 LSB | convert, tt | schematic |
-| Codes at 200 kS/s (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 103, 258, 419, 564, 767, 943 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | schematic |
-| Codes at 20 kS/s (0.02, 0.98 V) | 19, 1001 (ideal 20, 1003) | | convert, tt | schematic |
-| Power at 200 kS/s | 14.9 uW (6.49 analog, 8.42 logic) | 20 uW | convert, tt | schematic, logic from OpenSTA |
-| Power at 20 kS/s | 1.87 uW (0.99 analog, 0.88 logic) | 4 uW | convert, tt | schematic, logic from OpenSTA |
-| Reference charge over Ctot*VREF | 0.197 | 0.45 | convert, tt | schematic |
-| Ctot | 10.0 pF, 1024 units | | convert post script | schematic |
-| Comparator noise, 20 kS/s / 200 kS/s | met at every corner | 0.4 mV | comparator_noise | schematic, .noise estimate |
-| Comparator offset sigma, 30 samples | met at both rates | 4 mV | comparator_offset, tt | schematic |
-| Array decision error, forced code | 0.61 LSB at tt, 7.8 LSB at ff_hot | | code_widths | schematic |
+| Codes at 200 kS/s, tt (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 104, 258, 420, 564, 768, 944 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | schematic |
+| Codes at 20 kS/s, tt (0.02, 0.98 V) | 22, 1003 (ideal 20, 1003) | | convert, tt | schematic |
+| Code error, ff_hot | 14 LSB (not met): 2 LSB at 200 kS/s, 34 for 20 and 998 for 1003 at 20 kS/s | 2 LSB | convert, ff_hot | schematic |
+| Code error, ss_cold | 3 LSB (not met) before the input gate's dummies were resized | 2 LSB | convert, ss_cold | schematic |
+| Power at 200 kS/s | 15.5 uW (6.96 analog, 8.55 logic) | 20 uW | convert, tt | schematic, logic from OpenSTA |
+| Power at 20 kS/s | 1.94 uW (1.04 analog, 0.90 logic) | 4 uW | convert, tt | schematic, logic from OpenSTA |
+| Reference charge over Ctot*VREF | 0.187 | 0.45 | convert, tt | schematic |
+| Ctot | 10.0 pF, 1024 units (the replica's 1024 more are not counted) | | convert post script | schematic |
+| Comparator noise, 20 kS/s / 200 kS/s | 0.20 / 0.28 mV at tt, 0.29 / 0.34 mV at ff_hot | 0.4 mV | comparator_noise | schematic, .noise estimate |
+| Comparator offset sigma, 30 samples, 20 kS/s / 200 kS/s | 2.85 / 2.54 mV | 4 mV | comparator_offset, tt | schematic |
+| Sampling settle, full-scale step, 200 kS/s / 20 kS/s | 0.48 / 0.01 LSB (200 kS/s not met) | 0.25 LSB | vcm, tt | schematic |
 
-Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
+The first conversion after reset is not valid (it read 522 for 0.5 V at tt), so DRDY first rises after the second. Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Using it
 
@@ -57,7 +61,7 @@ Run the product tests:
 | IBIAS | input | 250 nA sunk from the pin by the chip's bias generator |
 | CLK | input | 3.2 MHz at 200 kS/s, 320 kHz at 20 kS/s, 16 cycles a conversion |
 | RATE | input | 1 for 200 kS/s, 0 for 20 kS/s |
-| RST_N | input | asynchronous reset, low opens every switch |
+| RST_N | input | asynchronous reset, low opens every switch; the first conversion after it is not flagged by DRDY |
 | DOUT[9:0] | output | code, updated at the start of each sampling phase |
 | DRDY | output | high for 8 cycles after each new code |
 
@@ -68,12 +72,12 @@ A conversion takes 16 clock cycles. The logic counts cycles on the rising edge a
 | Cycle and edge | Event |
 |---|---|
 | 14, falling | LSB taken, Sref and Sgnd open |
-| 15, rising | sampling starts: VIN to BUSH and BUSL, every driver both on, Sp1..Sp9 closed, Send and Sinn closed; DOUT and DRDY update |
-| 2, falling | Send and Sinn open: the sampling instant, 3.5 cycles after the start |
-| 3, rising | Sp1..Sp9 open |
-| 3, falling | drivers and sampling gates release the bottom plates |
-| 4, rising | Sref ties BUSH to VREF, Sgnd ties BUSL to VSS, B0 goes low |
-| 5 to 14 | decision k = 0..9: the latch evaluates while CLK is high; at the falling edge bit = not CMP, node B(9-k) goes to BUSH or BUSL and Sp(k+1) closes (k <= 8) |
+| 15, rising | sampling starts: VIN to BUSH and BUSL, every driver both on, Sp1..Sp9 of both arrays, Send and Sinn closed; DOUT and DRDY update |
+| 2, falling | the input gate opens: the sampling instant, 3.5 cycles after the start; the bottom plates float as one node while the ladder settles |
+| 3, falling | Send, Sinn and Sp1..Sp9 of both arrays open |
+| 4, rising | drivers and bus link release the bottom plates |
+| 4, falling | Sref ties BUSH to VREF, Sgnd ties BUSL to VSS, B0 goes low |
+| 5 to 14 | decision k = 0..9: the latch evaluates while CLK is high; at the falling edge bit = not CMP, node B(9-k) goes to BUSH or BUSL and Sp(k+1) closes in both arrays (k <= 8) |
 
 Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and section i (1..9) holds 2^i units spread over B9 down to B(10-i). Ctot is 1024 units of 2.5 um cap_cmim, about 10 pF.
 
@@ -81,10 +85,10 @@ Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and s
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: jsdac (typed out by jsdac.tcl), sampler, vcm, bias, preamp, latch, ctrlbuf, and ophel_core, which wires them |
+| spice/ | one block a file: jsdac (typed out by jsdac.tcl), sampler, vcm, bias, preamp, latch, ctrlbuf, and ophel_core, which wires them with jsdac twice (the DAC and the replica) |
 | rtl/ | ophel_sar, its dual-edge register and clock gate, and the d_cosim wrapper |
 | benches/ | ngspice decks, and the logic testbenches in benches/logic |
-| tools/ | Tcl product code: wrdata reader, energy meter, code reader, logic power, convert post script |
+| tools/ | Tcl product code: wrdata reader, energy meter, code reader, logic power, the post scripts of the whole-converter benches, and kit_rules.drc, a KLayout deck of the project's own for LU.b and the wide-line spacing rules |
 | flow/ | Yosys script for the logic's power netlist |
 | signoff/ | ophel.toml, the copied limits and the pending list |
 | tests/ | tcltest suites, cases/ (decks the tests run) and faults/ (planted patches) |
@@ -95,13 +99,20 @@ Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and s
 | Bench | Purpose |
 |---|---|
 | convert | whole converter with the logic through d_cosim: six DC inputs at 200 kS/s, then 2% and 98% of full scale at 20 kS/s, each scored after its own input step; power of VDD, VREF and IBIAS plus the logic's OpenSTA power; reference charge over Ctot*VREF |
+| transitions | whole converter: DC inputs 0.5 LSB either side of 1/4, 1/2 and 3/4 of full scale differ by one code |
+| history | whole converter: 98% after 2% against 98% after 98% at 20 kS/s, 0.59 V after 0.41 V against 0.59 V after 0.59 V at 200 kS/s |
+| ramp | whole converter at 200 kS/s: ramps at the slope of a -1 dBFS sine at 97.7 kHz through 1/2 and 1/4 of full scale, codes against the input at the sampling instant |
+| hold_drift | forced codes at 20 kS/s against the same at 200 kS/s: drift of TOP against the replica's TOP at every decision |
+| code_widths | forced-code run of both arrays: every decision's input-referred error, and the LSB decision against the others |
 | comparator_noise | .noise of bias, preamplifier and latch input stage at each rate, an estimate because ngspice has no periodic noise |
 | comparator_offset | clocked comparator with a slow differential ramp, flip point at each rate, 30 mismatch samples |
+| metastable | comparator with both inputs at VCM, clocked with the convert deck's solver options: every period completes |
 | bias | tail current at both RATE levels |
 | preamp_sweep | up and down sweep of the preamplifier: gain and hysteresis of its cross-coupled load |
-| code_widths | forced-code run of the array alone: every decision's input-referred error, and the LSB decision against the others |
-| dac_switches | series-switch and driver resistance, off current of the open Sp2 and Sp9 |
+| dac_switches | series-switch and driver resistance, off current of the open Sp2 and Sp9 and of the drivers |
 | sampler_switches | input gate and Send resistance, off current of Send |
-| vcm | VCM level, follower current and sampling settle after a full-scale step |
+| vcm | VCM level, follower current, sampling settle after a full-scale step and the input gate's charge left on the floating bottoms |
 
-The product tests (`make test`) check the energy meter against three-bit conventional and junction-split switching sequences whose energies were worked out by hand from charge conservation (codes 000 and 101: 45/8, 33/8, 7/8 and 15/8 C*Vref^2), the code reader on records with known codes, truncated and garbled records, and the SAR logic's reset in Icarus.
+`make crossings` runs the block benches once at the crossing corners of benches/crossings.toml, outside CI, and `make mismatch` runs five mismatch samples of the whole converter at tt. Both are recorded in doc/design_notes.md when run.
+
+The product tests (`make test`) check the energy meter against three-bit conventional and junction-split switching sequences whose energies were worked out by hand from charge conservation (codes 000 and 101: 45/8, 33/8, 7/8 and 15/8 C*Vref^2), the code reader on records with known codes, truncated and garbled records, the post scripts of the whole-converter benches on records with known answers, the project's own LU.b and wide-line spacing deck on small layouts drawn for each case, and the SAR logic's reset in Icarus.

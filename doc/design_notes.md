@@ -12,7 +12,7 @@ Each note gives a failure met while building OPHEL, its cause and its fix.
 
 **vlnggen names its library after a `.v` file only.** With SystemVerilog sources it writes `.so`, which the Makefile renames to `build/cosim/ophel_sar.so`. A comment that began with the word "Verilator" was also read as a Verilator pragma and stopped the build.
 
-**Logic power.** The first control used a dual-edge register for every switch line: 92 flip-flops and 8.4 uW at 3.2 MHz in the kit's typical Liberty. The present control keeps only the three phase lines on both edges, forms each switch line as an OR of registers that change on opposite edges, and clock-gates the output register: 44 flip-flops. Its power is printed by the convert bench as logic_power_fast_uw.
+**Logic power.** The first control used a dual-edge register for every switch line: 92 flip-flops. The present control keeps only the three phase lines on both edges, forms each switch line as an OR of registers that change on opposite edges, and clock-gates the output register: 44 flip-flops. No power run of the 92-flip-flop control is on record, so no figure is stated for it. For the 44-flip-flop control the convert bench at tt printed logic_power_fast_uw = 8.42 (CI run of the first landing), 86% of it flip-flop internal power in the kit's typical Liberty, so clock gating alone did not bring the logic near its budget.
 
 **Energy meter cases.** With 10 Ohm ideal switches the 3-bit cases read 7.33/8 instead of 7/8 C*Vref^2, because the current spikes were narrower than ngspice's time steps. The cases use 1 kOhm switches and a 0.5 ns step limit, and then agree with the hand figures within 0.01%.
 
@@ -52,3 +52,49 @@ These runs were made once on the first cut, as the plan asks, and their figures 
 | Send off current, END at VCM +0.5 V / -0.5 V (pA) | 12 / 43 | 1.2 / 1.2 | 114 / 1102 |
 
 The series pairs do their job: the current through the open switches is small at every corner. What the budget missed is each floating node's own leakage to the rails. An off PMOS with its gate at VDD and a diffusion at VCM leaks about 40 pA/um at ff_hot in the PDK model (0.4 pA/um at tt), and the Sp9 group leaks 41 nA there, which moves decision 9 by 4 to 7 LSB at 200 kS/s and about ten times as much at 20 kS/s. Send's END-side NMOS leaks 1.1 nA at ff_hot against a budget of about 50 fA. Both stay open for the corner work: INN needs a matched leak, or the large Sp9 and Send devices a different arrangement.
+
+## Revision 2: replica array
+
+These notes cover the second revision, in which the comparator's second input became the TOP of a replica array and the input gate took over the sampling instant.
+
+**The whole-converter transient ran a hundred times slower.** Each n-well tied to a section top was first modelled with the kit's n+ to substrate antenna diode (dantenna) of the well's size. With those diodes, 0.3 us of the convert deck took over 12 minutes, and without them 6 s. The wells are now capacitors at the diode's junction density, which overstates them, and their leakage is not simulated because the PDK has no n-well diode model.
+
+**"Timestep too small" at ss_cold.** From a 50 ns supply ramp, with a 20 ns maximum step, the convert deck stopped at 34.9 us, on the falling edge of decision 6 in the 0.92 V conversion (method gear), or at 29.0 us, decision 3 of the 0.75 V conversion (method trap). A 2 ns maximum step carried that netlist through the whole run (24 minutes of CPU), and abstol 1e-14, vntol 1e-7 and chgtol 1e-16 carried the first 40 us through in 1840 s against 832 s for the 2 ns step. After the input gate's dummies were resized, the 2 ns step stopped at 24.3 us (decision 4 of the 0.55 V conversion) and a 1 ns step at 24.6 us, so a smaller step only moves the failure. The failing time points could not converge in the default 10 Newton iterations. With itl4=100 and the 20 ns step, the first 37 us finished in 363 s, and the decks of the whole converter use those options. The comparator alone at a perfectly balanced input (benches/metastable.sp) completes every period at every corner with them, so a slow latch alone does not explain the failure.
+
+**Gain error from the input gate's channel charge.** With the input gate now opening first, its channel charge lands on the floating bottoms and stays in the sample, where before it only moved plates whose charge no longer counted. The first revision-2 run at tt read low inputs high and high inputs low (+2 LSB at 0.10 V, -3 LSB at 0.92 V, +5 LSB at 0.02 V at 20 kS/s). Probing BUSH across the gate's opening showed +1.8 mV at 0.10 V falling to -0.2 mV at 0.55 V with full-size dummies, and -2.0 mV to +1.3 mV without. Runs of the second conversion after power-up with no dummy, with the NMOS dummy only and with the PMOS dummy only gave each dummy's share, and a fit put the dummies at 0.45 (NMOS) and 0.35 (PMOS) of the gate. They leave -0.5 to +0.3 mV from 0.05 V to 0.95 V at tt, and within 0.6 mV at the ss and ff models.
+
+**Sp sizes set by the ladder's relaxation, not by the joins.** Sizing each Sp only for its own join within half a period at ss_cold would allow 3 to 5 times less width from Sp5 up. After the input gate opens, though, every section top must settle to VCM through the ladder within one period, and an RC model of the ladder puts its slowest mode at 135 ns with those widths against 41 ns with the constant R*C of the first cut. The first cut's widths were kept.
+
+**Send facing END.** With Send's PMOS on END and its well tied to END, an open Send passes 64 pA at END = VCM + 0.5 V, 183 pA at VCM and 768 pA at VCM - 0.5 V at ff_hot (the last mostly gate current of the PMOS in accumulation, from SNDB into the well). The replica's Sinn sees the part at VCM, so what counts is about 0.8 nA per volt of END's excursion. The same gate current flows from SPB9 into the Sp9 well (0.5 to 1.6 nA over END = 1.16 to 0.16 V), because that PMOS has 69 um^2 of gate.
+
+**Codes far from mid-scale at ff_hot and 20 kS/s.** With the replica and the resized dummies, the 200 kS/s codes come within 2 LSB at ff_hot, but at 20 kS/s 2% of full scale reads 34 for 20 and 98% reads 998 for 1003. Both errors pull the code towards mid-scale. At 2% of full scale the wrong decision corresponds to TOP moving about 8 mV towards the replica's TOP by decision 4, against the residue that holds it above. The preamplifier's input current differs by only 8 pA between its inputs when TOP is 0.2 V high (kit models, ff_hot), which is too little. The voltage-dependent gate current of the closed series switches (design review N3) and Sgnd's off current on the floating bottoms (crossing runs) are the next suspects, and the forced-code hold-drift bench, which splits the drift by decision, is the tool to tell them apart. This stays open.
+
+## Crossing runs
+
+`make crossings` ran each block bench once, outside CI, with `--samples 0`, at the three crossings that the specification's ranges allow and at ss_cold: ff_low_hot (ff, 1.08 V, 105 C, res and cap bcs), ss_passive_best (ss, 1.08 V, -40 C, res and cap bcs) and ff_passive_worst (ff, 1.32 V, 105 C, res and cap wcs). The configuration is benches/crossings.toml. The sampler was the one with the fitted dummies. code_widths was still the first-cut deck that drives the array through bench switches and expects dummies, so its figures judge that deck, and hold_drift did not finish its 20 kS/s transient within 30 minutes. The comparator offset rows need the mismatch run and were not judged at nominal.
+
+| Row | Limit | ss_cold | ff_low_hot | ss_passive_best | ff_passive_worst |
+|---|---|---|---|---|---|
+| bias_tail_fast | 0.8 to 1.2 uA | 0.977 met | 0.933 met | 0.977 met | 1.012 met |
+| bias_tail_slow | 0.08 to 0.12 uA | 0.1004 met | 0.1020 met | 0.1004 met | 0.1045 met |
+| preamp_hysteresis | at most 0.1 mV | 1.9e-7 met | 2.7e-7 met | 1.1e-7 met | 8.4e-8 met |
+| comparator_noise_slow | at most 0.4 mV | 0.180 met | 0.283 met | 0.180 met | 0.288 met |
+| comparator_noise_fast (stretch) | at most 0.4 mV | 0.231 met | 0.332 met | 0.231 met | 0.339 met |
+| comparator_offset_fast, _slow | sigma of 30 samples, at most 4 mV | not judged (nominal) | not judged | not judged | not judged |
+| metastable_fast, _slow | at least 20 periods | 20 / 20 met | 20 / 20 met | 20 / 20 met | 20 / 20 met |
+| vin_gate_resistance | at most 1 kOhm | 0.649 met | 0.175 met | 0.649 met | 0.124 met |
+| send_resistance | at most 2 kOhm | 1.329 met | 0.633 met | 1.329 met | 0.442 met |
+| Send off current (no row since the replica's Sinn matches it) | | 7.74 missed | 1562 missed | 7.74 missed | 768 missed |
+| vcm_level | at most 20 mV | 13.87 met | 13.40 met | 13.59 met | 16.93 met |
+| sampling_settle_fast | at most 0.25 LSB | 1.457 missed | 0.491 missed | 0.385 missed | 1.080 missed |
+| sampling_settle_slow | at most 0.25 LSB | 0.0040 met | 0.211 met | 0.0020 met | 0.203 met |
+| sp1_conductance | at most 500 kOhm | 126.7 met | 26.5 met | 126.7 met | 17.9 met |
+| driver_conductance | at most 8 kOhm | 6.167 met | 2.911 met | 6.148 met | 2.146 met |
+| sp2_leakage | at most 6 pA | 1.254 met | 2.636 met | 1.254 met | 0.773 met |
+| sp9_leakage | at most 780 pA | 0.264 met | 255.6 met | 0.264 met | 8.86 met |
+| code_widths_step | at most 0.5 LSB | 11.85 missed (first-cut deck) | 20.78 missed (first-cut deck) | not measured | not measured |
+| code_widths_error | at most 2 LSB | 13.95 missed (first-cut deck) | 31.70 missed (first-cut deck) | not measured | not measured |
+
+bias, preamp_sweep, comparator_noise, comparator_offset, sampler_switches and metastable give the same figures at ss_passive_best as at ss_cold, and dac_switches differs only in driver_conductance (6.167 against 6.148 kOhm). Among the benches that finished, only vcm depends on the passive corner.
+
+Apart from the rows marked missed, every row held at every crossing. Two cases are new. At 200 kS/s the sampling settle misses at every crossing and depends only on the capacitor corner (0.385 LSB with best-case caps, 1.46 LSB with worst-case caps at ss), which points to the time constant of the 10 kOhm source with the array. When hot, Sgnd (gate at VSS, Vgs = 0) takes about 21 nA off the floating bottoms between the sampling instant and Send's opening, which moves the 20 kS/s sample by about 5 mV at ff_low_hot. Removing XGND in a scratch copy restored the cold figure, so Sgnd's off current is now part of the sampling budget. No row covers it yet, and it stands in `signoff/pending`.
