@@ -68,7 +68,7 @@ alogic_out [dsmp dlnk dref dsnd dlcen dsp9 dsp8 dsp7 dsp6 dsp5 dsp4 dsp3 dsp2 ds
 
 * Allow 100 Newton iterations a time point. With the default 10 the run stopped with
 * "timestep too small" at a decision's falling edge at ss_cold, whether the largest
-* step was 20 ns, 2 ns or 1 ns.
+* step was 20 ns, 2 ns or 1 ns. With 100 it gets further, but still stops there.
 .option method=gear reltol=1e-4 rshunt=1e14 itl4=100
 .tran 10n 186.2u 0 20n
 .control

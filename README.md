@@ -18,7 +18,7 @@ OPHEL is a 10-bit microwatt successive-approximation ADC, hard IP on IHP SG13G2 
 
 ## Results
 
-Figures are from the schematic with estimated wire loads unless marked otherwise. No figure comes from the model or from an extracted layout yet. Each names the run that made it: `convert` is `signoff sim signoff/ophel.toml convert --corner tt`, the others are the benches of the same name in `signoff/ophel.toml`.
+Figures are from the schematic with estimated wire loads unless marked otherwise. No figure comes from the model or from an extracted layout yet. Each names the run that made it: `convert` is `signoff sim signoff/ophel.toml convert --corner tt` (or the corner named), the others are the benches of the same name in `signoff/ophel.toml`, as run by `signoff run` in CI.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -34,6 +34,9 @@ Figures are from the schematic with estimated wire loads unless marked otherwise
 | Comparator noise, 20 kS/s / 200 kS/s | 0.20 / 0.28 mV at tt, 0.29 / 0.34 mV at ff_hot | 0.4 mV | comparator_noise | schematic, .noise estimate |
 | Comparator offset sigma, 30 samples, 20 kS/s / 200 kS/s | 2.85 / 2.54 mV | 4 mV | comparator_offset, tt | schematic |
 | Sampling settle, full-scale step, 200 kS/s / 20 kS/s | 0.48 / 0.01 LSB (200 kS/s not met) | 0.25 LSB | vcm, tt | schematic |
+| Array decision error, forced codes, both arrays | 1.16 LSB at tt, 0.52 at ss_cold, 2.93 at ff_hot (ff_hot not met) | 2 LSB | code_widths | schematic |
+| Step across 1/4, 1/2, 3/4 of full scale, less one | 0 at tt and ss_cold, 1 LSB at ff_hot (not met) | 0 | transitions | schematic |
+| Ramp at a near-Nyquist slope, against the source | 45 LSB at tt, 51 at ss_cold (not met); within 1 LSB of the source 159 ns earlier | 1 LSB | ramp | schematic |
 
 The first conversion after reset is not valid (it read 522 for 0.5 V at tt), so DRDY first rises after the second. Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
 

@@ -59,7 +59,7 @@ These notes cover the second revision, in which the comparator's second input be
 
 **The whole-converter transient ran a hundred times slower.** Each n-well tied to a section top was first modelled with the kit's n+ to substrate antenna diode (dantenna) of the well's size. With those diodes, 0.3 us of the convert deck took over 12 minutes, and without them 6 s. The wells are now capacitors at the diode's junction density, which overstates them, and their leakage is not simulated because the PDK has no n-well diode model.
 
-**"Timestep too small" at ss_cold.** From a 50 ns supply ramp, with a 20 ns maximum step, the convert deck stopped at 34.9 us, on the falling edge of decision 6 in the 0.92 V conversion (method gear), or at 29.0 us, decision 3 of the 0.75 V conversion (method trap). A 2 ns maximum step carried that netlist through the whole run (24 minutes of CPU), and abstol 1e-14, vntol 1e-7 and chgtol 1e-16 carried the first 40 us through in 1840 s against 832 s for the 2 ns step. After the input gate's dummies were resized, the 2 ns step stopped at 24.3 us (decision 4 of the 0.55 V conversion) and a 1 ns step at 24.6 us, so a smaller step only moves the failure. The failing time points could not converge in the default 10 Newton iterations. With itl4=100 and the 20 ns step, the first 37 us finished in 363 s, and the decks of the whole converter use those options. The comparator alone at a perfectly balanced input (benches/metastable.sp) completes every period at every corner with them, so a slow latch alone does not explain the failure.
+**"Timestep too small" at ss_cold.** From a 50 ns supply ramp, with a 20 ns maximum step, the convert deck stopped at 34.9 us, on the falling edge of decision 6 in the 0.92 V conversion (method gear), or at 29.0 us, decision 3 of the 0.75 V conversion (method trap). A 2 ns maximum step carried that netlist through the whole run (24 minutes of CPU), and abstol 1e-14, vntol 1e-7 and chgtol 1e-16 carried the first 40 us through in 1840 s against 832 s for the 2 ns step. After the input gate's dummies were resized, the 2 ns step stopped at 24.3 us (decision 4 of the 0.55 V conversion) and a 1 ns step at 24.6 us, so a smaller step only moves the failure. The failing time points could not converge in the default 10 Newton iterations. With itl4=100 and the 20 ns step, the first 37 us finished in 363 s, and the decks of the whole converter use those options. They are not enough: in CI the convert deck still stops at 128.2 us at ss_cold (decision 7 of the 2% conversion at 20 kS/s) and the history deck at 97.6 us at tt and 41.3 us at ss_cold, each on a decision's falling edge. This stays open, and the next step is to find the node that fails to converge there. The comparator alone at a perfectly balanced input (benches/metastable.sp) completes every period at every corner with them, so a slow latch alone does not explain the failure.
 
 **Gain error from the input gate's channel charge.** With the input gate now opening first, its channel charge lands on the floating bottoms and stays in the sample, where before it only moved plates whose charge no longer counted. The first revision-2 run at tt read low inputs high and high inputs low (+2 LSB at 0.10 V, -3 LSB at 0.92 V, +5 LSB at 0.02 V at 20 kS/s). Probing BUSH across the gate's opening showed +1.8 mV at 0.10 V falling to -0.2 mV at 0.55 V with full-size dummies, and -2.0 mV to +1.3 mV without. Runs of the second conversion after power-up with no dummy, with the NMOS dummy only and with the PMOS dummy only gave each dummy's share, and a fit put the dummies at 0.45 (NMOS) and 0.35 (PMOS) of the gate. They leave -0.5 to +0.3 mV from 0.05 V to 0.95 V at tt, and within 0.6 mV at the ss and ff models.
 
