@@ -98,3 +98,7 @@ These notes cover the second revision, in which the comparator's second input be
 bias, preamp_sweep, comparator_noise, comparator_offset, sampler_switches and metastable give the same figures at ss_passive_best as at ss_cold, and dac_switches differs only in driver_conductance (6.167 against 6.148 kOhm). Among the benches that finished, only vcm depends on the passive corner.
 
 Apart from the rows marked missed, every row held at every crossing. Two cases are new. At 200 kS/s the sampling settle misses at every crossing and depends only on the capacitor corner (0.385 LSB with best-case caps, 1.46 LSB with worst-case caps at ss), which points to the time constant of the 10 kOhm source with the array. When hot, Sgnd (gate at VSS, Vgs = 0) takes about 21 nA off the floating bottoms between the sampling instant and Send's opening, which moves the 20 kS/s sample by about 5 mV at ff_low_hot. Removing XGND in a scratch copy restored the cold figure, so Sgnd's off current is now part of the sampling budget. No row covers it yet, and it stands in `signoff/pending`.
+
+## CI time
+
+The whole CI run of revision 2 took 50 min 22 s on 8 cores, against the 30-minute aim (build 7 s, product tests 41 s, `signoff run` the rest). The overrun comes from the whole-converter decks: the replica doubles the array's nodes, and the convert, transitions, history and ramp decks each take 10 to 25 minutes a corner, while code_widths runs both arrays for about 20 minutes a corner. Two scratch simulations of other work ran beside it, so the figure is somewhat high.
