@@ -102,3 +102,7 @@ Apart from the rows marked missed, every row held at every crossing. Two cases a
 ## CI time
 
 The whole CI run of revision 2 took 50 min 22 s on 8 cores, against the 30-minute aim (build 7 s, product tests 41 s, `signoff run` the rest). The overrun comes from the whole-converter decks: the replica doubles the array's nodes, and the convert, transitions, history and ramp decks each take 10 to 25 minutes a corner, while code_widths runs both arrays for about 20 minutes a corner. Two scratch simulations of other work ran beside it, so the figure is somewhat high.
+
+## Hold drift on the forced-code bench
+
+benches/hold_drift.sp forces six codes (64, 544, 501, 522, 20 and 1003) on both arrays at 20 kS/s and compares each with a run identical up to Send's opening whose later half periods ending at a line edge are ten times shorter, so the preamp has settled as far at every strobe in both. A reference run at 200 kS/s was tried first and read 69 to 77 LSB at decision 0, none of it drift, because the preamp loads TOP about 7 fF more at RATE high. The drift misses 0.25 LSB at every corner: 2.18 LSB at tt, 0.35 at ss_cold and 15.1 at ff_hot. Most of it is charge on the floating bottoms between the input gate's opening and Send's opening. At low inputs the on-state NMOS with their gates at VDD (bus link XBN, dummy XVND, the NMOS drivers) pass gate current into the bottoms (XBN alone 19.4 nA at ff_hot, 1.7 nA at tt), and at high inputs XGND's off current takes charge out (16.8 nA at ff_hot with BUSL at 0.98 V). The tops' own drift is 0.1 to 0.4 LSB at tt and 1 to 2 LSB at ff_hot near mid-scale, where the joined group draws about 20 nA. These are the leads for the ff_hot codes at 20 kS/s. The same bench shows that when Send and Sp open, the DAC's floating bottoms jump about 0.3 V at ff_hot while the replica's tops move only 7 mV, so the two arrays do not open their switches under the same conditions, and that the input gate's dummies, fitted at tt, leave +2.2 mV near 0.25 V at ff_hot, which is what code_widths shows there.
