@@ -6,7 +6,7 @@ RTL := rtl/ophel_clock_gate.sv rtl/ophel_dual_edge.sv rtl/ophel_sar.sv
 COSIM := $(BUILD)/cosim/ophel_sar.so
 LOGIC := $(BUILD)/logic/ophel_sar.v
 
-.PHONY: all netlist cosim logic test rules tt mismatch signoff crossings clean
+.PHONY: all netlist cosim logic test rules layout tt mismatch signoff crossings clean
 
 all: netlist cosim logic
 
@@ -45,6 +45,11 @@ rules:
 	mkdir -p $(BUILD)/rules
 	klayout -b -r tools/kit_rules.drc -rd input=$(GDS) \
 	    -rd report=$(BUILD)/rules/$(basename $(notdir $(GDS))).lyrdb
+
+# Draw the array with the kit's generators (build/layout/jsdac.gds).
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/jsdac.tcl < /dev/null
 
 # Main job: the eight conversions at the typical corner.
 tt: all

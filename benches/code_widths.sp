@@ -43,9 +43,11 @@ rline source line 1k
 .param code = {floor(vin_level/lsb)}
 
 * supply, reference and input
-vdd vdd_source 0 {vdd}
+* The supplies ramp from zero: at ss_cold the operating point of the powered core
+* with its floating tops and switch nodes has no solution that ngspice finds.
+vdd vdd_source 0 pwl(0 0 50n {vdd})
 rdd vdd_source vdd 1
-vref vref_source 0 {vref}
+vref vref_source 0 pwl(0 0 50n {vref})
 rref vref_source vref 200
 cref vref 0 10p
 vin vin_source 0 {vin_level}
@@ -63,6 +65,7 @@ rrate rate_source rate 1k
 * The clock leads the lines by 1 ns, as it leads the outputs of the logic.
 vclk clk_source 0 pulse(0 {vdd} {start - 1n} 5n 5n {period/2 - 5n} {period})
 rclk clk_source clk 1k
+cclk clk 0 1p
 vrst rst_source 0 {vdd}
 rrst rst_source rstn 1k
 
@@ -72,7 +75,7 @@ rlcen lcen_source l_lcen 1k
 
 * sampling, Send and bus link
 xsmp l_smp phase_line high_until={3.5*period}
-xsnd l_snd phase_line high_until={4.5*period}
+xsnd l_snd phase_line high_until={3.5*period}
 xlnk l_lnk phase_line high_until={5*period}
 xup0 l_up0 phase_line high_until={5*period}
 
@@ -88,15 +91,15 @@ vdn0 dn0_source 0 pwl(0 {vdd} {start+5*period} {vdd} {start+5*period+5n} 0
 rdn0 dn0_source l_dn0 1k
 
 * Series switches: Sp(m) opens with Send and closes at decision m-1
-xsp1 l_sp1 decided_line bit=1 decision={6.5*period} release={4.5*period}
-xsp2 l_sp2 decided_line bit=1 decision={7.5*period} release={4.5*period}
-xsp3 l_sp3 decided_line bit=1 decision={8.5*period} release={4.5*period}
-xsp4 l_sp4 decided_line bit=1 decision={9.5*period} release={4.5*period}
-xsp5 l_sp5 decided_line bit=1 decision={10.5*period} release={4.5*period}
-xsp6 l_sp6 decided_line bit=1 decision={11.5*period} release={4.5*period}
-xsp7 l_sp7 decided_line bit=1 decision={12.5*period} release={4.5*period}
-xsp8 l_sp8 decided_line bit=1 decision={13.5*period} release={4.5*period}
-xsp9 l_sp9 decided_line bit=1 decision={14.5*period} release={4.5*period}
+xsp1 l_sp1 decided_line bit=1 decision={6.5*period} release={3.5*period}
+xsp2 l_sp2 decided_line bit=1 decision={7.5*period} release={3.5*period}
+xsp3 l_sp3 decided_line bit=1 decision={8.5*period} release={3.5*period}
+xsp4 l_sp4 decided_line bit=1 decision={9.5*period} release={3.5*period}
+xsp5 l_sp5 decided_line bit=1 decision={10.5*period} release={3.5*period}
+xsp6 l_sp6 decided_line bit=1 decision={11.5*period} release={3.5*period}
+xsp7 l_sp7 decided_line bit=1 decision={12.5*period} release={3.5*period}
+xsp8 l_sp8 decided_line bit=1 decision={13.5*period} release={3.5*period}
+xsp9 l_sp9 decided_line bit=1 decision={14.5*period} release={3.5*period}
 
 * drivers of B9..B1, decision 9-i on node Bi
 xup9 l_up9 decided_line bit={bitof(code, 9)} decision={6.5*period} release={5*period}
@@ -164,6 +167,13 @@ while group lt runs/6
   save xrun3.xcore.top xrun3.xcore.topr xrun4.xcore.top xrun4.xcore.topr
   save xrun5.xcore.top xrun5.xcore.topr xrun6.xcore.top xrun6.xcore.topr
   tran $&step $&stop_time 0 $&max_step
+
+  * Stop without a figure if the transient stopped short
+  let reached = time[length(time) - 1]
+  if reached lt (stop_time - 1n)
+    echo "code_widths: the transient stopped at $&reached s, no figure"
+    quit 1
+  end
   linearize
   foreach run 1 2 3 4 5 6
     let difference = v(xrun{$run}.xcore.top) - v(xrun{$run}.xcore.topr)

@@ -32,7 +32,10 @@ cbias ibias 0 1p
 vclk_fast clk_fast 0 pulse(0 {vdd} 1u 5n 5n 151.25n 312.5n 112)
 vclk_slow clk_source clk_fast pulse(0 {vdd} 36u 5n 5n 1.55750u 3.125u)
 rclk clk_source clk 1k
-vrate rate_source 0 pwl(0 {vdd} 35.8u {vdd} 35.805u 0)
+* 1 pF of pad and wiring on the clock pin. With the bare gate of the pin buffer there,
+* the transient stopped with "timestep too small" on a falling clock edge at ss_cold.
+cclk clk 0 1p
+vrate rate_source 0 pwl(0 {vdd} 35.9u {vdd} 35.905u 0)
 rrate rate_source rate 1k
 * Reset falls after power-up so that the logic sees the edge its asynchronous
 * reset acts on.
@@ -67,8 +70,7 @@ alogic_out [dsmp dlnk dref dsnd dlcen dsp9 dsp8 dsp7 dsp6 dsp5 dsp4 dsp3 dsp2 ds
 + from_logic
 
 * Allow 100 Newton iterations a time point. With the default 10 the run stopped with
-* "timestep too small" at a decision's falling edge at ss_cold, whether the largest
-* step was 20 ns, 2 ns or 1 ns. With 100 it gets further, but still stops there.
+* "timestep too small" at a falling clock edge at ss_cold, whatever the largest step.
 .option method=gear reltol=1e-4 rshunt=1e14 itl4=100
 .tran 10n 186.2u 0 20n
 .control
@@ -77,13 +79,13 @@ echo "conversions 10" > convert_plan.txt
 echo "fast 1 2 3 4 5 6" >> convert_plan.txt
 echo "slow 8 9" >> convert_plan.txt
 
-save vin_source vin xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vdd) i(vref) vdd_source vref_source
+save vin_source vin xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 i(vdd) i(vref) vdd_source vref_source
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata convert_supply.txt vdd_source vref_source i(vdd) i(vref)
 linearize
-wrdata convert_codes.txt vin_source xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+wrdata convert_codes.txt vin_source xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

@@ -1,9 +1,10 @@
 OPHEL whole converter, input history at both rates with d_cosim logic
-* At 200 kS/s, 0.59 V after 0.41 V against 0.59 V after itself; then at 20 kS/s,
-* 0.98 V after 0.02 V against 0.98 V after itself. Conversion 0 and the first
-* 20 kS/s conversion (both 0.5 V) settle the circuit after reset and after the
-* rate change and are not scored. A stepped input steps 100 ns before its own
-* sampling phase starts.
+* At 200 kS/s, 0.59 V after 0.41 V against 0.59 V after itself, then 0.25 V and
+* 0.75 V held against the same levels stepped to 0.95 V and 0.05 V 50 ns after the
+* sampling instant; then at 20 kS/s, 0.98 V after 0.02 V against 0.98 V after itself.
+* Conversion 0 and the first 20 kS/s conversion (both 0.5 V) settle the circuit after
+* reset and after the rate change and are not scored. A stepped input steps 100 ns
+* before its own sampling phase starts, unless it steps after the sampling instant.
 
 .include $ROOT/spice/ophel_core.spice
 
@@ -16,8 +17,13 @@ rref vref_source vref 200
 cref vref 0 10p
 
 * input divider: 10 kOhm Thevenin resistance, 2 pF at the pin
+* Conversions 5 and 7 start at 26 us and 36 us. Their sampling instants, the fall of
+* SND, come about 1 ns after the clock falls at 27.096 us and 37.096 us, and the
+* source steps half way 50 ns after them.
 vin vin_source 0 pwl(0 0 50n 0.5 5.900u 0.5 5.905u 0.41 10.900u 0.41 10.905u 0.59
-+ 20.900u 0.59 20.905u 0.5 70.900u 0.5 70.905u 0.02 120.900u 0.02 120.905u 0.98)
++ 20.900u 0.59 20.905u 0.25 27.145u 0.25 27.150u 0.95 30.900u 0.95 30.905u 0.75
++ 37.145u 0.75 37.150u 0.05 40.900u 0.05 40.905u 0.5 90.900u 0.5 90.905u 0.02
++ 140.900u 0.02 140.905u 0.98)
 rin vin_source vin 10k
 cin vin 0 2p
 
@@ -26,13 +32,16 @@ ibias ibias 0 250n
 rbias ibias 0 100meg
 cbias ibias 0 1p
 
-* clock: 64 cycles at 3.2 MHz from 1 us, then 320 kHz from 21 us
-vclk_fast clk_fast 0 pulse(0 {vdd} 1u 5n 5n 151.25n 312.5n 64)
-vclk_slow clk_source clk_fast pulse(0 {vdd} 21u 5n 5n 1.55750u 3.125u)
+* clock: 128 cycles at 3.2 MHz from 1 us, then 320 kHz from 41 us
+vclk_fast clk_fast 0 pulse(0 {vdd} 1u 5n 5n 151.25n 312.5n 128)
+vclk_slow clk_source clk_fast pulse(0 {vdd} 41u 5n 5n 1.55750u 3.125u)
 rclk clk_source clk 1k
-* RATE falls after the LSB decision of the scored conversion 3 (20.84 us), so that
-* the bias change cannot reach that decision.
-vrate rate_source 0 pwl(0 {vdd} 20.9u {vdd} 20.905u 0)
+* 1 pF of pad and wiring on the clock pin. With the bare gate of the pin buffer there,
+* the transient stopped with "timestep too small" on a falling clock edge at ss_cold.
+cclk clk 0 1p
+* RATE falls after the LSB decision of the last fast conversion, 7 (40.84 us), so
+* that the bias change cannot reach that decision.
+vrate rate_source 0 pwl(0 {vdd} 40.9u {vdd} 40.905u 0)
 rrate rate_source rate 1k
 * Reset falls after power-up so that the logic sees the edge its asynchronous
 * reset acts on.
@@ -66,22 +75,25 @@ alogic_out [dsmp dlnk dref dsnd dlcen dsp9 dsp8 dsp7 dsp6 dsp5 dsp4 dsp3 dsp2 ds
 + l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_dn0 drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ]
 + from_logic
 
-* Stop just after conversion 8 starts: its ready edge carries the code of conversion 7.
+* Stop just after conversion 12 starts: its ready edge carries the code of conversion 11.
 .option method=gear reltol=1e-4 rshunt=1e14 itl4=100
-.tran 10n 221.2u 0 20n
+.tran 10n 241.2u 0 20n
 .control
-* pairs scored by tools/codes_post.tcl, after a step then after itself, counted
-* from the first after reset
-echo "conversions 8" > history_plan.txt
+* pairs scored by tools/codes_post.tcl, counted from the first after reset: a
+* history pair is after a step then after itself, an aperture pair is stepped after
+* its sampling instant then held
+echo "conversions 12" > history_plan.txt
 echo "history fast 2 3" >> history_plan.txt
-echo "history slow 6 7" >> history_plan.txt
+echo "aperture rising 5 4" >> history_plan.txt
+echo "aperture falling 7 6" >> history_plan.txt
+echo "history slow 10 11" >> history_plan.txt
 
-save vin_source xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+save vin_source xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 linearize
-wrdata history_codes.txt vin_source xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+wrdata history_codes.txt vin_source xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

@@ -3,17 +3,17 @@ hold_drift: top drift over the 20 kS/s hold, forced codes
 .include $ROOT/spice/ophel_core.spice
 
 * Conversion timing: a warm-up conversion from the start, then the measured one. In the
-* measured one, the half periods after Send opens that end at a line edge are scaled by
-* short, and those that end at a strobe keep their length.
+* measured one, the half periods after the sampling instant that end at a strobe keep
+* their length, and every other half period is scaled by short.
 .param period = 3.125u
 .param short = 1
 .param lsb = {vref/1024}
 .param start = 1u
 .param second = {start + 16*period}
 .param sample = {second + 3.5*period}
-.param open = {sample + period}
 .param unit = {(0.5 + 0.5*short)*period}
-.param stop_time = {open + short*period + 9*unit + 0.75*period}
+.param reference = {sample + 2*short*period}
+.param stop_time = {reference + 9*unit + 0.75*period}
 .func bitof(value, n) {floor(value/pwr(2, n)) - 2*floor(value/pwr(2, n + 1))}
 
 .param vin1 = {64.5*lsb}
@@ -26,7 +26,7 @@ hold_drift: top drift over the 20 kS/s hold, forced codes
 .csparam short = {short}
 .csparam unit = {unit}
 .csparam sample = {sample}
-.csparam open = {open}
+.csparam reference = {reference}
 .csparam stop_time = {stop_time}
 .csparam lsb = {lsb}
 .csparam vin1 = {vin1}
@@ -42,18 +42,17 @@ hold_drift: top drift over the 20 kS/s hold, forced codes
 .subckt decided_line line bit=0 decision=0 release=0
 vline source 0 pwl(0 {vdd} {start+release*period} {vdd} {start+release*period+5n} 0
 + {start+decision*period} 0 {start+decision*period+5n} {bit*vdd} {second} {bit*vdd}
-+ {second+5n} {vdd} {open+(release-4.5)*short*period} {vdd}
-+ {open+(release-4.5)*short*period+5n} 0 {open+short*period+(decision-5.5)*unit} 0
-+ {open+short*period+(decision-5.5)*unit+5n} {bit*vdd})
++ {second+5n} {vdd} {sample+(release-3.5)*short*period} {vdd}
++ {sample+(release-3.5)*short*period+5n} 0 {reference+(decision-5.5)*unit} 0
++ {reference+(decision-5.5)*unit+5n} {bit*vdd})
 rline source line 1k
 .ends decided_line
 
 * One line high from each conversion start to a fixed phase
 .subckt phase_line line high_until=0
 vline source 0 pwl(0 {vdd} {start+high_until*period} {vdd} {start+high_until*period+5n} 0
-+ {second} 0 {second+5n} {vdd}
-+ {sample+min(high_until-3.5, 1)*period+max(high_until-4.5, 0)*short*period} {vdd}
-+ {sample+min(high_until-3.5, 1)*period+max(high_until-4.5, 0)*short*period+5n} 0)
++ {second} 0 {second+5n} {vdd} {sample+(high_until-3.5)*short*period} {vdd}
++ {sample+(high_until-3.5)*short*period+5n} 0)
 rline source line 1k
 .ends phase_line
 
@@ -62,9 +61,11 @@ rline source line 1k
 .param code = {floor(vin_level/lsb)}
 
 * supply, reference and input
-vdd vdd_source 0 {vdd}
+* The supplies ramp from zero: at ss_cold the operating point of the powered core
+* with its floating tops and switch nodes has no solution that ngspice finds.
+vdd vdd_source 0 pwl(0 0 50n {vdd})
 rdd vdd_source vdd 1
-vref vref_source 0 {vref}
+vref vref_source 0 pwl(0 0 50n {vref})
 rref vref_source vref 200
 cref vref 0 10p
 vin vin_source 0 {vin_level}
@@ -82,6 +83,7 @@ vrate rate_source 0 0
 rrate rate_source rate 1k
 vclk clk_source 0 pulse(0 {vdd} {start - 1n} 5n 5n {period/2 - 5n} {period})
 rclk clk_source clk 1k
+cclk clk 0 1p
 vrst rst_source 0 {vdd}
 rrst rst_source rstn 1k
 
@@ -91,32 +93,31 @@ rlcen lcen_source l_lcen 1k
 
 * sampling, Send and bus link
 xsmp l_smp phase_line high_until=3.5
-xsnd l_snd phase_line high_until=4.5
+xsnd l_snd phase_line high_until=3.5
 xlnk l_lnk phase_line high_until=5
 xup0 l_up0 phase_line high_until=5
 
 * reference on from fall 4 to fall 14, and B0 low with it
 vref_on ref_on_source 0 pwl(0 0 {start+5.5*period} 0 {start+5.5*period+5n} {vdd}
-+ {start+15.5*period} {vdd} {start+15.5*period+5n} 0 {open+short*period} 0
-+ {open+short*period+5n} {vdd} {open+short*period+10*unit} {vdd}
-+ {open+short*period+10*unit+5n} 0)
++ {start+15.5*period} {vdd} {start+15.5*period+5n} 0 {reference} 0 {reference+5n} {vdd}
++ {reference+10*unit} {vdd} {reference+10*unit+5n} 0)
 rref_on ref_on_source l_ref 1k
 vdn0 dn0_source 0 pwl(0 {vdd} {start+5*period} {vdd} {start+5*period+5n} 0
 + {start+5.5*period} 0 {start+5.5*period+5n} {vdd} {start+15.5*period} {vdd}
-+ {start+15.5*period+5n} 0 {second} 0 {second+5n} {vdd} {open+0.5*short*period} {vdd}
-+ {open+0.5*short*period+5n} 0 {open+short*period} 0 {open+short*period+5n} {vdd})
++ {start+15.5*period+5n} 0 {second} 0 {second+5n} {vdd} {sample+1.5*short*period} {vdd}
++ {sample+1.5*short*period+5n} 0 {reference} 0 {reference+5n} {vdd})
 rdn0 dn0_source l_dn0 1k
 
 * Series switches: Sp(m) opens with Send and closes at decision m-1
-xsp1 l_sp1 decided_line bit=1 decision=6.5 release=4.5
-xsp2 l_sp2 decided_line bit=1 decision=7.5 release=4.5
-xsp3 l_sp3 decided_line bit=1 decision=8.5 release=4.5
-xsp4 l_sp4 decided_line bit=1 decision=9.5 release=4.5
-xsp5 l_sp5 decided_line bit=1 decision=10.5 release=4.5
-xsp6 l_sp6 decided_line bit=1 decision=11.5 release=4.5
-xsp7 l_sp7 decided_line bit=1 decision=12.5 release=4.5
-xsp8 l_sp8 decided_line bit=1 decision=13.5 release=4.5
-xsp9 l_sp9 decided_line bit=1 decision=14.5 release=4.5
+xsp1 l_sp1 decided_line bit=1 decision=6.5 release=3.5
+xsp2 l_sp2 decided_line bit=1 decision=7.5 release=3.5
+xsp3 l_sp3 decided_line bit=1 decision=8.5 release=3.5
+xsp4 l_sp4 decided_line bit=1 decision=9.5 release=3.5
+xsp5 l_sp5 decided_line bit=1 decision=10.5 release=3.5
+xsp6 l_sp6 decided_line bit=1 decision=11.5 release=3.5
+xsp7 l_sp7 decided_line bit=1 decision=12.5 release=3.5
+xsp8 l_sp8 decided_line bit=1 decision=13.5 release=3.5
+xsp9 l_sp9 decided_line bit=1 decision=14.5 release=3.5
 
 * drivers of B9..B1, decision 9-i on node Bi
 xup9 l_up9 decided_line bit={bitof(code, 9)} decision=6.5 release=5
@@ -158,10 +159,8 @@ xrun6 conversion vin_level={vin6}
 let runs = 6
 let slow_top = vector(10*runs)*0
 let short_top = vector(10*runs)*0
-let window = vector(runs)*0
 
-* Read TOP - TOPR at the ten strobes, with the full hold and shortened, and the bottoms
-* against the tops over the window from the sampling instant to Send opening.
+* Read TOP - TOPR at the ten strobes, with the full hold and shortened.
 * RATE stays low in both runs. At RATE high the preamplifier loads TOP about 7 fF more,
 * which moves the reading by 12% at decision 0, and the follower settles differently.
 foreach shortened 0 1
@@ -170,27 +169,27 @@ foreach shortened 0 1
     reset
   end
   setplot const
-  echo "hold_drift: edge half periods scaled by $&short"
+  echo "hold_drift: half periods after the sampling instant, off the strobes, scaled by $&short"
   let step = period/200
   let max_step = period/20
   save xrun1.xcore.top xrun1.xcore.topr xrun2.xcore.top xrun2.xcore.topr
   save xrun3.xcore.top xrun3.xcore.topr xrun4.xcore.top xrun4.xcore.topr
   save xrun5.xcore.top xrun5.xcore.topr xrun6.xcore.top xrun6.xcore.topr
-  save xrun1.xcore.bush xrun2.xcore.bush xrun3.xcore.bush xrun4.xcore.bush
-  save xrun5.xcore.bush xrun6.xcore.bush
   tran $&step $&stop_time 0 $&max_step
+
+  * Stop without a figure if the transient stopped short
+  let reached = time[length(time) - 1]
+  if reached lt (stop_time - 1n)
+    echo "hold_drift: the transient stopped at $&reached s, no figure"
+    quit 1
+  end
   linearize
   foreach run 1 2 3 4 5 6
     let difference = v(xrun{$run}.xcore.top) - v(xrun{$run}.xcore.topr)
-    let across = v(xrun{$run}.xcore.bush) - v(xrun{$run}.xcore.top)
-    let window_now = across[floor((open - 2n)/step)] - across[floor((sample + 50n)/step)]
-    if $shortened eq 0
-      let window[$run - 1] = window_now
-    end
     let k = 0
     while k lt 10
       let slot = ($run - 1)*10 + k
-      let reading = difference[floor((open + short*period + k*unit + 0.5*period)/step + 0.5)]
+      let reading = difference[floor((reference + k*unit + 0.5*period)/step + 0.5)]
       if $shortened eq 1
         let short_top[slot] = reading
       else
@@ -289,9 +288,9 @@ while k lt 10
   let k = k + 1
 end
 
-* The shortened run matches the full one up to Send opening and settles as long before each
-* strobe, so their difference times the hold over the hold removed is the drift of the tops,
-* and the bottoms' drift while the tops are held adds to it. a(k) only refers it to the input.
+* The shortened run matches the full one up to the sampling instant and settles as long
+* before each strobe, so their difference times the hold over the hold removed is the
+* drift of the tops from the sampling instant. a(k) only refers it to the input.
 let drift_lsb = 0
 let run = 0
 while run lt runs
@@ -300,15 +299,14 @@ while run lt runs
   let input = vin{$run_text}/lsb
   let code = floor(input)
   let shift_now = shift[run]
-  let window_lsb = window[run]/lsb
-  echo "input $&input LSB, code $&code, offset $&shift_now LSB over decisions 5..9, bottoms $&window_lsb LSB before Send opens"
+  echo "input $&input LSB, code $&code, offset $&shift_now LSB over decisions 5..9"
   let worst = 0
   let k = 0
   while k lt 10
     let slot = run*10 + k
-    let hold = 1.5 + k
-    let removed = hold - (short + 0.5 + k*(0.5 + 0.5*short))
-    let drift = (slow_top[slot] - short_top[slot])*hold/removed/(gain[k]*lsb) - window_lsb
+    let hold = 2.5 + k
+    let removed = hold - (2*short + 0.5 + k*(0.5 + 0.5*short))
+    let drift = (slow_top[slot] - short_top[slot])*hold/removed/(gain[k]*lsb)
     let slow_mv = slow_top[slot]*1e3
     let short_mv = short_top[slot]*1e3
     let distance_now = distance[slot]

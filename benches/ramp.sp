@@ -19,7 +19,7 @@ cref vref 0 10p
 * Each ramp starts 100 ns before its sampling phase and lasts 1.4 us. Conversion n
 * samples near 2.0967 us + n * 5 us, where the source lies 1.5 and 0.5 LSB either
 * side of 0.5 V (0.25 V). The post script reads the source at the measured fall of
-* SMP, so this placement only spreads the codes. The pin lags the source by about
+* SND, so this placement only spreads the codes. The pin lags the source by about
 * 10 kOhm times the pin and array capacitance, and the post script prints that lag.
 vin vin_source 0 pwl(0 0 50n 0.5 5.900u 0.5 5.905u 0.172558 7.305u 0.555513
 + 10.900u 0.555513 10.905u 0.173535 12.305u 0.556490 15.900u 0.556490 15.905u 0.174512
@@ -38,6 +38,9 @@ cbias ibias 0 1p
 * clock: 3.2 MHz from 1 us
 vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 151.25n 312.5n)
 rclk clk_source clk 1k
+* 1 pF of pad and wiring on the clock pin. With the bare gate of the pin buffer there,
+* the transient stopped with "timestep too small" on a falling clock edge at ss_cold.
+cclk clk 0 1p
 vrate rate_source 0 {vdd}
 rrate rate_source rate 1k
 * Reset falls after power-up so that the logic sees the edge its asynchronous
@@ -81,13 +84,13 @@ echo "conversions 9" > ramp_plan.txt
 echo "ramp 0.50 1 2 3 4" >> ramp_plan.txt
 echo "ramp 0.25 5 6 7 8" >> ramp_plan.txt
 
-save vin_source vin xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+save vin_source vin xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* Write the simulator's own time points: a 10 ns grid would place the fall of SMP
+* Write the simulator's own time points: a 10 ns grid would place the fall of SND
 * only to within 5 ns, which is 1.4 LSB on these ramps.
-wrdata ramp_codes.txt vin_source vin xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+wrdata ramp_codes.txt vin_source vin xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

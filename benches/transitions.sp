@@ -32,6 +32,9 @@ cbias ibias 0 1p
 * clock: 3.2 MHz from 1 us
 vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 151.25n 312.5n)
 rclk clk_source clk 1k
+* 1 pF of pad and wiring on the clock pin. With the bare gate of the pin buffer there,
+* the transient stopped with "timestep too small" on a falling clock edge at ss_cold.
+cclk clk 0 1p
 vrate rate_source 0 {vdd}
 rrate rate_source rate 1k
 * Reset falls after power-up so that the logic sees the edge its asynchronous
@@ -76,12 +79,12 @@ echo "transition 0.25 2 3" >> transitions_plan.txt
 echo "transition 0.50 5 6" >> transitions_plan.txt
 echo "transition 0.75 8 9" >> transitions_plan.txt
 
-save vin_source xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+save vin_source xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 linearize
-wrdata transitions_codes.txt vin_source xcore.smp drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+wrdata transitions_codes.txt vin_source xcore.snd drdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 .endc
 .end

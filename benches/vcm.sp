@@ -10,13 +10,13 @@ rref vref_pin vref 200
 cref vref 0 10p
 
 * Logic levels: idle from 0.2 us, then a 0 to 1.0 V step on VIN at 0.5 us. The next
-* sampling phase starts at 2 us (3 us slow); the input gate opens after 3.5 clock
-* periods, Send after 4.5 and the bus link after 5, as the SAR logic orders them.
+* sampling phase starts at 2 us (3 us slow). L_SMP and L_SND fall together after 3.5
+* clock periods and the bus link opens after 5, as the SAR logic orders them.
 vsmp_fast lsmp_fast 0 pwl(0 {vdd} 200n {vdd} 205n 0 2u 0 2.005u {vdd} {2u+3.5*tfast} {vdd} {2u+3.5*tfast+5n} 0)
-vsnd_fast lsnd_fast 0 pwl(0 {vdd} 300n {vdd} 305n 0 2u 0 2.005u {vdd} {2u+4.5*tfast} {vdd} {2u+4.5*tfast+5n} 0)
+vsnd_fast lsnd_fast 0 pwl(0 {vdd} 300n {vdd} 305n 0 2u 0 2.005u {vdd} {2u+3.5*tfast} {vdd} {2u+3.5*tfast+5n} 0)
 vlnk_fast llnk_fast 0 pwl(0 {vdd} 400n {vdd} 405n 0 2u 0 2.005u {vdd} {2u+5*tfast} {vdd} {2u+5*tfast+5n} 0)
 vsmp_slow lsmp_slow 0 pwl(0 {vdd} 200n {vdd} 205n 0 3u 0 3.005u {vdd} {3u+3.5*tslow} {vdd} {3u+3.5*tslow+5n} 0)
-vsnd_slow lsnd_slow 0 pwl(0 {vdd} 300n {vdd} 305n 0 3u 0 3.005u {vdd} {3u+4.5*tslow} {vdd} {3u+4.5*tslow+5n} 0)
+vsnd_slow lsnd_slow 0 pwl(0 {vdd} 300n {vdd} 305n 0 3u 0 3.005u {vdd} {3u+3.5*tslow} {vdd} {3u+3.5*tslow+5n} 0)
 vlnk_slow llnk_slow 0 pwl(0 {vdd} 400n {vdd} 405n 0 3u 0 3.005u {vdd} {3u+5*tslow} {vdd} {3u+5*tslow+5n} 0)
 vrate_fast rate_fast_pin 0 {vdd}
 vrate_slow rate_slow_pin 0 0
@@ -64,7 +64,8 @@ xslow vin_src vref vdd lsmp_slow lsnd_slow llnk_slow rate_slow_pin low vcm_slow 
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(vcm_fast) v(vcm_slow) v(end_fast) v(endr_fast) v(bush_fast) v(end_slow) v(endr_slow) v(bush_slow) i(vmeas_fast) i(vmeas_slow)
+save v(vdd) v(vcm_fast) v(vcm_slow) v(end_fast) v(endr_fast) v(bush_fast) v(end_slow) v(endr_slow) v(bush_slow)
+save v(xfast.snd) v(xslow.snd) i(vmeas_fast) i(vmeas_slow)
 tran 2n 18u
 
 * level and current, idle and late in the sampling phase
@@ -89,24 +90,30 @@ let idle_error_fast = 1000*(idle_fast - vdd_level/2)
 let idle_error_slow = 1000*(idle_slow - vdd_level/2)
 let vcm_error_mv = max(abs(error_fast), abs(error_slow))
 
-* average over a conversion: Send is closed for 4.5 of 16 clock periods
-let vcm_current_fast_ua = 1e6*(11.5*idd_idle_fast + 4.5*idd_busy_fast)/16
-let vcm_current_slow_ua = 1e6*(11.5*idd_idle_slow + 4.5*idd_busy_slow)/16
+* average over a conversion: Send is closed for 3.5 of 16 clock periods
+let vcm_current_fast_ua = 1e6*(12.5*idd_idle_fast + 3.5*idd_busy_fast)/16
+let vcm_current_slow_ua = 1e6*(12.5*idd_idle_slow + 3.5*idd_busy_slow)/16
 
 * Sampled charge error. The charge on the array is C*(END - BUSH) and its ideal is
 * C*(ENDR - VIN), with ENDR, sampled by the same follower, as the replica's reference.
-* At the input gate's opening this is the residual of the step; by the time Send opens
-* the tops have settled and the bottoms, floating, also carry the gate's channel charge.
-let sample_fast = 2u + 3.5*312.5n
-let sample_slow = 3u + 3.5*3.125u
-let open_fast = 2u + 4.5*312.5n
-let open_slow = 3u + 4.5*3.125u
+* At the fall of SND, the sampling instant, this is the residual of the step. It is read
+* as SND leaves VDD, because by the middle of its edge Send's NMOS has already put its
+* channel charge on END. One period later, before the bus link opens, the charge also
+* holds what Send, Sinn and the input gate left on the floating plates as they opened.
+let snd_start = vdd_level - 0.01
+meas tran sample_fast when v(xfast.snd)=$&snd_start fall=last
+meas tran sample_slow when v(xslow.snd)=$&snd_start fall=last
+let held_fast_time = sample_fast + 312.5n
+let held_slow_time = sample_slow + 3.125u
 let charge_fast_wave = v(end_fast) - v(endr_fast) - v(bush_fast) + 1.0
 let charge_slow_wave = v(end_slow) - v(endr_slow) - v(bush_slow) + 1.0
 meas tran residual_fast find charge_fast_wave at=$&sample_fast
 meas tran residual_slow find charge_slow_wave at=$&sample_slow
-meas tran held_fast find charge_fast_wave at=$&open_fast
-meas tran held_slow find charge_slow_wave at=$&open_slow
+meas tran held_fast find charge_fast_wave at=$&held_fast_time
+meas tran held_slow find charge_slow_wave at=$&held_slow_time
+let edge_fast_ns = (sample_fast - 2u - 3.5*312.5n)*1e9
+let edge_slow_ns = (sample_slow - 3u - 3.5*3.125u)*1e9
+echo "SND falls $&edge_fast_ns ns (fast) and $&edge_slow_ns ns (slow) after the start of the L_SND edge"
 let settle_fast_lsb = abs(residual_fast)/0.977m
 let settle_slow_lsb = abs(residual_slow)/0.977m
 let injection_fast_lsb = (residual_fast - held_fast)/0.977m

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan of OPHEL was read against the specification by reviewers who had no
-part in it, first as planned (R, C) and again after its second revision, which
-put a replica array on the comparator's second input (N). Each finding below was
+part in it, first as planned (R, C), again after its second revision, which
+put a replica array on the comparator's second input (N), and once more before
+its third revision (doc/revision3.md), which put a VCM switch on every section
+top (V). Each finding below was
 shown with a worked failing case. The table gives the case, its severity (S
 serious, M minor), the fix taken into the design and the bench or run that
 covers it. Rows whose bench is not built yet, or whose figure is not met yet,
@@ -108,9 +110,10 @@ stand in ``signoff/pending``.
        through TOP's parasitic into section 0: about 22 mV at decision 0 for a
        near-Nyquist sine.
      - M
-     - Revision 2 (N2): the input gate sets the sampling instant and Send and
-       every Sp open one cycle later, so a moving input reaches no section top
-       after the instant. The model carries what is left.
+     - Revision 3 (N2, V1): every section top has its own VCM switch, and
+       they open with Send and every Sp before the input gate, so a moving
+       input reaches no section's charge after the instant. The model
+       carries what is left.
      - ``ramp`` at tt and ss_cold; model SNDR near Nyquist, pending with the
        model.
    * - C3
@@ -139,13 +142,13 @@ stand in ``signoff/pending``.
        samples at its own lag: a -1 dBFS sine near Nyquist reads 511 instead
        of 520 through mid-scale at 200 kS/s.
      - S
-     - The input gate opens first and sets the sampling instant, with the
-       bottoms floating as one node. Send, Sinn and Sp open one cycle later.
-       The upper Sp keep a constant R*C rather than the smaller widths that
-       the joins alone allow, because the ladder must settle within that cycle
-       at ss_cold (slowest mode 41 ns, against 135 ns with the smaller
-       widths, in an RC model of the ladder).
-     - ``ramp`` at tt and ss_cold.
+     - Revision 2 let the input gate open first, with the bottoms floating
+       for one cycle, which at ff_hot let 35 nA of gate current and leakage
+       into the sample. Revision 3 gives every section top its own switch to
+       VCM, sized for one common R*C, so Send, Sinn, the section switches and
+       Sp open together at the sampling instant and the input gate opens 2 ns
+       later.
+     - ``ramp`` at tt and ss_cold; ``dac_switches`` (section_rc_spread_ns).
    * - N3
      - A closed Sp's gate current depends on its node's voltage, so groups that
        sit above VCM leak unlike the replica's: about 0.4 LSB at decision 3
@@ -166,3 +169,46 @@ stand in ``signoff/pending``.
      - Decks save only what they measure, and ``.ci/run`` prints its wall time
        after each stage.
      - ``.ci/run``.
+   * - V1
+     - With the input gate opening one cycle after the tops float, a
+       full-scale input step in that cycle drives the tops to 1.63 V and
+       -0.4 V at ff_hot and leaves 4 to 12 LSB.
+     - S
+     - ctrlbuf holds the input gate closed for about 2 ns after SNDB rises,
+       on the same edge.
+     - ``history`` (aperture_step: a full-scale step 50 ns after the sampling
+       instant against the same level held).
+   * - V2
+     - The PMOS of each section switch passes gate current into its top
+       (1.1 to 1.6 pA per unit 0.5 V below VCM at ff_hot), which the
+       replica sees only at VCM: 0.2 to 0.45 LSB on top of the tops' own
+       drift.
+     - M
+     - Stated as the expected miss of the hold-drift row until Sp and the
+       section switches are narrowed against it.
+     - ``hold_drift`` at every corner.
+   * - V3
+     - Scaling Send's pair by width spreads the sections' R*C from 5.8 to
+       8.6 ns at ss_cold, about 0.4 LSB at a section's decision for a
+       near-Nyquist input.
+     - M
+     - Each pair sized by a DC sweep, minimum-width pairs lengthened.
+     - ``dac_switches`` (section_rc_spread_ns at most 2 ns); ``ramp``.
+   * - V4
+     - SND and SNDB differ by one buffer stage, so which device of a section
+       pair opens first is not controlled.
+     - M
+     - SNDB rises from the NOR of L_SND and SND through five delay cells,
+       about 2 ns after SND falls.
+     - ``convert``, ``code_widths``.
+   * - V5
+     - SND, SNDB and VCM carry twice the gate area.
+     - M
+     - SND on buf_8 and SNDB on inv_8.
+     - ``vcm`` and the whole-converter benches.
+   * - V6
+     - A replica whose VCM, SND or SNDB port is tied off samples its small
+       sections only through Sinn and the ladder.
+     - M
+     - A wiring slip, not a design fault.
+     - No own bench; ``hold_drift`` reads TOP - TOPR at every decision.

@@ -56,15 +56,14 @@ module ophel_sar #(
     end
   end
 
-  // Input gate, Send and reference phases: {smp, snd, ref_on}. The input gate
-  // opens first and sets the sampling instant; Send, Sinn and every Sp open one
-  // cycle later, once the ladder has settled with the bottom plates floating.
+  // Input gate, Send and reference phases: {smp, snd, ref_on}. Send, the section
+  // switches and every Sp open at fall 2, the sampling instant. smp falls on the
+  // same edge, and ctrlbuf holds the input gate closed until the tops float.
   always_comb begin
     phase_rise = {smp, snd, ref_on};
     if (next_cycle == 4'd15) phase_rise = 3'b110;
     phase_fall = {smp, snd, ref_on};
-    if (cycle == 4'd2)  phase_fall = 3'b010;
-    if (cycle == 4'd3)  phase_fall = 3'b000;
+    if (cycle == 4'd2)  phase_fall = 3'b000;
     if (cycle == 4'd4)  phase_fall = 3'b001;
     if (cycle == 4'd14) phase_fall = 3'b000;
   end

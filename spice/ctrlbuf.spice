@@ -13,17 +13,39 @@ XRSTN RSTNI RSTN VDD VSS sg13g2_buf_1
 * latch clock, gated while the clock is low
 XLCLK LCLK CLKI L_LCEN VDD VSS sg13g2_and2_1
 
-* input gate, bus link, reference and Send gates
+* bus link and reference gates
 * Each true line is a buffer and its complement an inverter of the same strength, so the
 * pair differs by one internal stage (0.1 ns at tt, 0.2 ns at ss_cold).
-XSMP SMP L_SMP VDD VSS sg13g2_buf_4
-XSMPB SMPB L_SMP VDD VSS sg13g2_inv_4
 XLNK LNK L_LNK VDD VSS sg13g2_buf_2
 XLNKB LNKB L_LNK VDD VSS sg13g2_inv_2
 XREF REF L_REF VDD VSS sg13g2_buf_2
 XREFB REFB L_REF VDD VSS sg13g2_inv_2
-XSND SND L_SND VDD VSS sg13g2_buf_4
-XSNDB SNDB L_SND VDD VSS sg13g2_inv_4
+
+* Send and section switches
+* SND and SNDB drive Send, Sinn and the section switches of both arrays. The NMOS
+* opens first, as in the series switches: SNDB is the NOR of L_SND and SND through five
+* delay cells, so it rises about 2 ns after SND falls and falls with L_SND rising.
+XSND SND L_SND VDD VSS sg13g2_buf_8
+XSNDD1 SND_DELAY1 SND VDD VSS sg13g2_dlygate4sd3_1
+XSNDD2 SND_DELAY2 SND_DELAY1 VDD VSS sg13g2_dlygate4sd3_1
+XSNDD3 SND_DELAY3 SND_DELAY2 VDD VSS sg13g2_dlygate4sd3_1
+XSNDD4 SND_DELAY4 SND_DELAY3 VDD VSS sg13g2_dlygate4sd3_1
+XSNDD5 SND_DELAY5 SND_DELAY4 VDD VSS sg13g2_dlygate4sd3_1
+XSNDH SND_HOLD L_SND SND_DELAY5 VDD VSS sg13g2_or2_2
+XSNDB SNDB SND_HOLD VDD VSS sg13g2_inv_8
+
+* input gate
+* L_SMP falls on the same edge as L_SND. The gate is held closed by SND through five
+* more delay cells, so it opens only after every top floats and its channel charge
+* reaches the bottoms alone. It closes with L_SMP rising.
+XSMPD1 SMP_DELAY1 SND_DELAY5 VDD VSS sg13g2_dlygate4sd3_1
+XSMPD2 SMP_DELAY2 SMP_DELAY1 VDD VSS sg13g2_dlygate4sd3_1
+XSMPD3 SMP_DELAY3 SMP_DELAY2 VDD VSS sg13g2_dlygate4sd3_1
+XSMPD4 SMP_DELAY4 SMP_DELAY3 VDD VSS sg13g2_dlygate4sd3_1
+XSMPD5 SMP_DELAY5 SMP_DELAY4 VDD VSS sg13g2_dlygate4sd3_1
+XSMPH SMP_HOLD L_SMP SMP_DELAY5 VDD VSS sg13g2_or2_2
+XSMP SMP SMP_HOLD VDD VSS sg13g2_buf_4
+XSMPB SMPB SMP_HOLD VDD VSS sg13g2_inv_4
 
 * series switches
 * Each line drives the pair of both arrays. Gate area doubles with m, so SP9 carries
@@ -98,8 +120,8 @@ Cw_LNK LNK VSS 10f ; estimated wire load, 100 um to the sampler
 Cw_LNKB LNKB VSS 10f ; estimated wire load, 100 um to the sampler
 Cw_REF REF VSS 8f ; estimated wire load, 80 um to the sampler
 Cw_REFB REFB VSS 8f ; estimated wire load, 80 um to the sampler
-Cw_SND SND VSS 12f ; estimated wire load, 80 um to the sampler and 40 um to the follower
-Cw_SNDB SNDB VSS 12f ; estimated wire load, 80 um to the sampler and 40 um to the follower
+Cw_SND SND VSS 42f ; estimated wire load, 80 um to the sampler, 40 um to the follower and 300 um to both arrays
+Cw_SNDB SNDB VSS 42f ; estimated wire load, 80 um to the sampler, 40 um to the follower and 300 um to both arrays
 Cw_SP1 SP1 VSS 30f ; estimated wire load, 300 um to both arrays
 Cw_SP2 SP2 VSS 30f ; estimated wire load, 300 um to both arrays
 Cw_SP3 SP3 VSS 30f ; estimated wire load, 300 um to both arrays

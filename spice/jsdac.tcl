@@ -68,7 +68,7 @@ for {set i 0} {$i < 10} {incr i} { lappend ports DP$i }
 for {set i 0} {$i < 10} {incr i} { lappend ports DN$i }
 for {set m 1} {$m < 10} {incr m} { lappend ports SP$m }
 for {set m 1} {$m < 10} {incr m} { lappend ports SPB$m }
-lappend ports VDD VSS
+lappend ports VCM SND SNDB VDD VSS
 puts ".subckt jsdac [join $ports]"
 
 # Write the unit capacitors, section by section
@@ -113,7 +113,7 @@ if {$total != 1024} {
 puts stderr "jsdac.tcl: node Bi carries 2^i units, $total in all"
 
 # Write the series switches
-puts stderr "jsdac.tcl: writing Sp1..Sp9 and the drivers"
+puts stderr "jsdac.tcl: writing Sp1..Sp9"
 puts ""
 puts "* Series switches Sp1..Sp9, each 2^(m-1) times Sp1, NMOS towards the joined group and"
 puts "* PMOS towards section m. Each PMOS sits in its own n-well tied to the section top it"
@@ -122,9 +122,7 @@ puts "* Sp1: 223 kOhm at VCM and 463 kOhm at VCM - 30 mV at ss_cold, so R*Cu is 
 puts "* l=0.3u lowers Vthn from 0.55 V to 0.41 V at ss_cold. The PMOS is twice as wide"
 puts "* because it limits the pair below VCM."
 puts "* Every Sp keeps R times its join capacitance near 5 ns. Sizing each join alone by"
-puts "* the half period would allow 3 to 5 times less width above Sp5, but after the input"
-puts "* gate opens the whole ladder must settle within one period at ss_cold, and the"
-puts "* slowest mode of its RC model grows from 41 ns to 135 ns with those widths."
+puts "* the half period would allow 3 to 5 times less width above Sp5."
 puts "* The PDK has no n-well diode model. Each well's junction to the substrate is a"
 puts "* capacitor at the density of the kit's n+ to substrate diode (0.94 fF/um^2), which"
 puts "* overstates it, and its leakage is not simulated. The diode model itself, placed"
@@ -149,7 +147,44 @@ for {set m 1} {$m < 10} {incr m} {
     puts "Cw_W$m $section VSS [num $well_cap]f"
 }
 
+# Write the section switches
+puts stderr "jsdac.tcl: writing the section switches"
+puts ""
+puts "* Section switches, VCM to the top of sections 0..8, on SND and SNDB. They open with"
+puts "* Sp and with Send on END, and that edge is the sampling instant: each top keeps its"
+puts "* charge while the bottoms still follow VIN. Each pair is Send scaled to the"
+puts "* section's units, NMOS towards VCM and PMOS towards the top in a well tied to it."
+puts "* Pairs at the minimum width are lengthened instead, so every top has 6 to 8 ns of"
+puts "* R*C to VCM at ss_cold (2.2 to 2.9 ns at tt), as Send gives END. A moving input then"
+puts "* leaves one common lag on every top rather than one per section."
+foreach {section nmos_w nmos_l pmos_w pmos_l} {
+    0 0.15 0.5 0.15 0.3
+    1 0.15 0.5 0.15 0.3
+    2 0.18 0.5 0.56 0.2
+    3 0.36 0.5 1.12 0.2
+    4 0.66 0.5 2.44 0.2
+    5 1.24 0.5 4.6  0.2
+    6 2.32 0.5 8.7  0.2
+    7 4.2  0.5 16   0.2
+    8 8    0.5 30   0.2
+} {
+    set node [top $section]
+    set fingers_n [expr {$nmos_w > 4 ? [fingers $nmos_w 4] : 1}]
+    set fingers_p [expr {$pmos_w > 5 ? [fingers $pmos_w 5] : 1}]
+    puts ""
+    puts "* section $section to VCM"
+    mos XQN$section VCM SND Q$section VSS nmos $nmos_w $nmos_l $fingers_n
+    mos XQP$section $node SNDB Q$section $node pmos $pmos_w $pmos_l $fingers_p
+
+    # Size the well as for Sp
+    set well_width [expr {$pmos_w / $fingers_p + 0.62}]
+    set well_length [expr {$fingers_p * ($pmos_l + 0.34) + 0.34 + 0.62}]
+    set well_cap [expr {0.937 * $well_length * $well_width + 0.0364 * ($well_length + $well_width)}]
+    puts "Cw_WQ$section $node VSS [num $well_cap]f"
+}
+
 # Write the bottom-plate drivers
+puts stderr "jsdac.tcl: writing the drivers"
 puts ""
 puts "* Split-gate drivers: PMOS to BUSH, NMOS to BUSL, both on while sampling."
 puts "* l=0.5u narrows the dead band of the pair near 0.55 V at ss_cold: driver 9 passes"
@@ -174,6 +209,10 @@ for {set section 1} {$section < 10} {incr section} {
 for {set m 1} {$m < 10} {incr m} {
     wire M$m [expr {$wire_local * (1 + ($m - 1) / 3.0)}]
 }
+for {set section 0} {$section < 9} {incr section} {
+    wire Q$section $wire_local
+}
+wire VCM $wire_bus
 for {set i 0} {$i < 10} {incr i} {
     wire B$i [expr {$wire_local + $wire_per_unit * (1 << $i)}]
 }

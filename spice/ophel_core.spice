@@ -20,14 +20,14 @@ xvcm VCM RATEI SND SNDB PBIAS VDD VSS vcm
 xsampler VIN VREF VCM BUSH BUSL END ENDR SMP SMPB LNK LNKB REF REFB SND SNDB VDD VSS sampler
 xdac TOP END BUSH BUSL DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DN0 DN1 DN2 DN3 DN4 DN5 DN6
 + DN7 DN8 DN9 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SPB1 SPB2 SPB3 SPB4 SPB5 SPB6 SPB7 SPB8
-+ SPB9 VDD VSS jsdac
++ SPB9 VCM SND SNDB VDD VSS jsdac
 
 * Replica array for the comparator's second input. Its bottom plates stay on VSS through
-* the NMOS drivers, and its series switches share the DAC's lines, so TOPR carries the
-* same switch charge and leakage as TOP with no residue.
+* the NMOS drivers, and its series and section switches share the DAC's lines, so TOPR
+* carries the same switch charge and leakage as TOP with no residue.
 xreplica TOPR ENDR VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SPB1 SPB2 SPB3 SPB4 SPB5 SPB6 SPB7
-+ SPB8 SPB9 VDD VSS jsdac
++ SPB8 SPB9 VCM SND SNDB VDD VSS jsdac
 
 * comparator
 xpreamp TOP TOPR OUTP OUTN RATEI PBIAS VDD VSS preamp

@@ -3,21 +3,13 @@
 
 * input gate, VIN to BUSH
 * l=0.25u gives the most conductance per gate area at mid-rail: 0.65 kOhm worst at ss_cold.
-* It opens first and sets the sampling instant for every section.
+* It opens a few ns after the tops float, so its channel charge lands on the bottoms only
+* and needs no dummies.
 XVN VIN SMP BUSH VSS sg13_lv_nmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XVP VIN SMPB BUSH VDD sg13_lv_pmos w=40u l=0.25u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
-* Dummies on BUSH, clocked in opposite phase, take back the gate's channel charge, which
-* would otherwise land on the floating bottoms (2 mV at either end of the range). The
-* 2 pF pin takes about half of it, and the dummies' overlap on both sides adds to their
-* charge, so their sizes are fitted in the whole converter at tt: 0.45 and 0.35 of the
-* gate leave under 0.4 mV from 0.05 V to 0.95 V, where full-size dummies left 2 mV.
-XVND BUSH SMPB BUSH VSS sg13_lv_nmos w=18u l=0.25u ng=4 as=4.59p ad=3.06p ps=29.04u pd=19.36u
-XVPD BUSH SMP BUSH VDD sg13_lv_pmos w=14u l=0.25u ng=4 as=3.57p ad=2.38p ps=23.04u pd=15.36u
-
 * bus link, BUSH to BUSL
-* Half the input gate: it carries only the NMOS halves of the drivers. It stays closed
-* after the input gate opens, so the bottom plates float as one node while the ladder settles.
+* Half the input gate: it carries only the NMOS halves of the drivers.
 XBN BUSH LNK BUSL VSS sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XBP BUSH LNKB BUSL VDD sg13_lv_pmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
@@ -26,10 +18,11 @@ XREF BUSH REFB VREF VDD sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.
 XGND BUSL REF VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.18 kOhm at ss_cold
 
 * Send, VCM to END, series pair
-* When the input gate closes, the VIN pin charge lifts the joined tops about 0.9 V above
-* VCM, and Send must return that charge with only VDD/2 of gate drive: about 100 uA at
-* ss_cold. The PMOS faces END in its own n-well tied to END, so no junction on END sees
-* a bias and the PMOS has no body effect while it returns that charge.
+* When the input gate closes, the VIN pin charge lifts the tops about 0.9 V above VCM,
+* and each top's switch must return its share with only VDD/2 of gate drive. Send gives
+* END 6 to 7 ns of R*C at ss_cold, and jsdac's section switches are scaled from it. The
+* PMOS faces END in its own n-well tied to END, so no junction on END sees a bias and
+* the PMOS has no body effect while it returns that charge.
 XENN VCM SND SEM VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XENP SEM SNDB END END sg13_lv_pmos w=60u l=0.2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 

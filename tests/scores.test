@@ -8,26 +8,29 @@ lappend auto_path $tools
 package require ophel::scores
 
 # Text of a code record like the ones the decks write: one conversion every
-# 10 us, xcore.smp falling at 0.95 us, the ready line high from 5 us to 8 us
-# and the code changing with its rise. Each entry is {start end code flagged}:
+# 10 us, xcore.snd falling at 0.95 us, the ready line high from 5 us to 8 us
+# and the code changing with its rise. Each entry is {start end code flagged shape}:
 # the source runs from start to end over the first 1.9 us, so at the sampling
 # instant it sits half way, and the pin stays 5 mV below the source. A flagged
-# value of 0 keeps the ready line low.
+# value of 0 keeps the ready line low. The shape step holds the source at start
+# until 1.0 us and ramps it to end by 1.9 us, so that it is sampled at start and
+# crosses half way at 1.45 us.
 proc record_text {conversions {drop_tail 0}} {
-    set rows [list "time vin_source vin xcore.smp drdy [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {set _ d$bit}]]"]
+    set rows [list "time vin_source vin xcore.snd drdy [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {set _ d$bit}]]"]
     set base 0.0
     set code 0
     foreach conversion $conversions {
-        lassign $conversion start end next_code flagged
+        lassign $conversion start end next_code flagged shape
         if {$flagged eq {}} {
             set flagged 1
         }
+        set hold [expr {$shape eq "step" ? 1.0e-6 : 0.0}]
         foreach {offset sample ready} {0.0 1.2 0 0.9e-6 1.2 0 1.0e-6 0 0 1.9e-6 0 0 4.9e-6 0 0
                 5.0e-6 0 1.2 7.9e-6 0 1.2 8.0e-6 0 0 9.9e-6 0 0} {
             if {$offset == 5.0e-6} {
                 set code $next_code
             }
-            set source [expr {$start + ($end - $start) * min($offset, 1.9e-6) / 1.9e-6}]
+            set source [expr {$start + ($end - $start) * min(max($offset - $hold, 0.0), 1.9e-6 - $hold) / (1.9e-6 - $hold)}]
             set bits [lmap bit {9 8 7 6 5 4 3 2 1 0} {expr {(($code >> $bit) & 1) * 1.2}}]
             lappend rows "[expr {$base + $offset}] $source [expr {$source - 0.005}] $sample [expr {$ready * $flagged}] $bits"
         }
@@ -38,7 +41,7 @@ proc record_text {conversions {drop_tail 0}} {
 
 proc conversions {entries} {
     ::ophel::codes::conversions [::ophel::table::read [makeFile [record_text $entries] record.txt]] \
-        -sample xcore.smp -input vin_source
+        -sample xcore.snd -input vin_source
 }
 
 # Run the post script on a plan and a record in a folder of its own.
@@ -75,6 +78,8 @@ foreach {name text pattern} {
     no-index "conversions 3\nramp a" "*needs a label and at least one*"
     garbled "conversions 3\nramp a 1 2x" "*'2x' is not a conversion number"
     range "conversions 3\nhistory a 1 3" "*scores conversion 3 of 3"
+    aperture-arity "conversions 3\naperture rising 2" "*needs a label and 2*"
+    aperture-three "conversions 4\naperture rising 2 1 3" "*needs a label and 2*"
     empty "conversions 3" "*scores no conversion"
 } {
     test scores-plan-$name "a plan with a fault ($name) fails" -body {
@@ -99,6 +104,33 @@ test scores-history "a history pair scores the code difference" -body {
     set record [conversions {{0.5 0.5 512 0} {0.41 0.41 420} {0.59 0.59 601} {0.59 0.59 604}}]
     ::ophel::scores::history $record 2 3
 } -result {601 604 -3}
+
+test scores-aperture "an aperture pair scores the stepped code against the held one" -body {
+    set record [conversions {{0.5 0.5 512 0} {0.25 0.25 256} {0.25 0.95 258 1 step}
+        {0.75 0.75 768} {0.75 0.05 767 1 step}}]
+    list [::ophel::scores::aperture $record 2 1 1.0] [::ophel::scores::aperture $record 4 3 1.0]
+} -result {{258 256 2} {767 768 -1}}
+
+test scores-aperture-missing "an aperture pair with a conversion missing fails" -body {
+    ::ophel::scores::aperture [conversions {{0.5 0.5 512 0} {0.25 0.25 256} {0.25 0.95 258 1 step}}] 3 1 1.0
+} -returnCodes error -result {scores: no conversion 3 in 3}
+
+test scores-aperture-early "a step that lands before the sampling instant fails" -body {
+    # A ramp shape is half way to 0.95 V at the sampling instant.
+    ::ophel::scores::aperture [conversions {{0.5 0.5 512 0} {0.25 0.25 256} {0.25 0.95 614}}] 2 1 1.0
+} -returnCodes error -result {scores: conversion 2 sampled 0.6000 V, not the 0.2500 V of conversion 1}
+
+test scores-excursion "a step is found by its far level and its half-way crossing" -body {
+    set record [::ophel::table::read [makeFile [record_text {{0.5 0.5 512 0} {0.25 0.95 256 1 step} {0.75 0.75 768}}] record.txt]]
+    set times [::ophel::table::column $record time]
+    lassign [::ophel::scores::excursion $times [::ophel::table::column $record vin_source] 10.95e-6 20.95e-6 0.25] level time
+    list $level [format %.3f [expr {$time * 1e6}]]
+} -result {0.95 11.450}
+
+test scores-excursion-still "an input that never moves has no step" -body {
+    set record [::ophel::table::read [makeFile [record_text {{0.5 0.5 512 0} {0.25 0.25 256}}] record.txt]]
+    ::ophel::scores::excursion [::ophel::table::column $record time] [::ophel::table::column $record vin_source] 10.95e-6 19.9e-6 0.25
+} -returnCodes error -result {scores: the input stays at 0.2500 V from 10.9500 us to 19.9000 us}
 
 test scores-ramp "a ramp code is scored against the source at the fall of the sampling line" -body {
     # The source is 0.40 V at the start and 0.60 V from 1.9 us, 0.50 V at the sampling instant.
@@ -149,6 +181,23 @@ test scores-post-pairs "the post script prints the transition and history figure
         {0.41 0.41 420} {0.59 0.59 603} {0.59 0.59 604} {0.5 0.5 512}}]
     figures [post pairs "conversions 7\ntransition 0.25 1 2\nhistory fast 4 5" $record]
 } -result {{step_error_lsb = 1} {history_error_lsb = 1}}
+
+set aperture_record [record_text {{0.5 0.5 512 0} {0.25 0.25 256} {0.25 0.95 257 1 step}
+    {0.75 0.75 768} {0.75 0.05 766 1 step} {0.5 0.5 512}}]
+
+test scores-post-aperture "the post script prints a line for each aperture pair and the largest difference" -body {
+    set output [post aperture "conversions 6\naperture rising 2 1\naperture falling 4 3" $aperture_record]
+    list [lsearch -inline -glob [split $output \n] "aperture rising:*"] [figures $output]
+} -result {{aperture rising: conversion 2 (0.2500 V, then 0.9500 V half way 500.0 ns after the sampling instant) code 257, conversion 1 (0.2500 V held) code 256, difference +1 LSB} {{aperture_error_lsb = 2}}}
+
+test scores-post-aperture-arity "an aperture line with one conversion fails" -body {
+    post aperture_arity "conversions 6\naperture rising 2" $aperture_record
+} -returnCodes error -match glob -result {codes_post: plan:*'aperture rising 2' needs a label and 2 conversion(s)*}
+
+test scores-post-aperture-missing "an aperture pair whose stepped conversion has no code fails" -body {
+    post aperture_missing "conversions 6\naperture falling 4 3" [record_text {{0.5 0.5 512 0} {0.25 0.25 256}
+        {0.25 0.95 257 1 step} {0.75 0.75 768} {0.75 0.05 766 0 step} {0.5 0.5 512}}]
+} -returnCodes error -match glob -result {*codes_post: scores: conversion 4 has no ready edge*}
 
 test scores-post-truncated "a record cut short of the plan fails" -body {
     post cut "conversions 4\nramp 0.50 1 2 3" [record_text {{0.5 0.5 512 0} {0.4003 0.6003 501} {0.6003 0.4003 523} {0.5 0.5 512}} 6]

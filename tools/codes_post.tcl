@@ -28,7 +28,7 @@ set lsb [expr {$vref / 1024.0}]
 if {[catch {
     set plan [::ophel::scores::read_plan [file join $folder ${bench}_plan.txt]]
     set record [::ophel::table::read [file join $folder ${bench}_codes.txt]]
-    set conversions [::ophel::codes::conversions $record -sample xcore.smp -input vin_source]
+    set conversions [::ophel::codes::conversions $record -sample xcore.snd -input vin_source]
 } message]} {
     fail $message
 }
@@ -36,7 +36,7 @@ set count [dict get $plan count]
 if {[llength $conversions] != $count} {
     fail "expected $count conversions, read [llength $conversions]"
 }
-puts "$bench: $count conversions, sampling instants at the fall of xcore.smp"
+puts "$bench: $count conversions, sampling instants at the fall of xcore.snd (Send)"
 
 # Take the source and, where the record holds it, the pin for the ramp scores.
 set times [::ophel::table::column $record time]
@@ -74,6 +74,20 @@ if {[catch {
                 }
                 puts [format "history %s: %s, difference %+d LSB" $label [join $words ", "] [lindex $codes 2]]
                 dict lappend errors history_error_lsb [lindex $codes 2]
+            }
+            aperture {
+                lassign $indices stepped held
+                lassign [::ophel::scores::aperture $conversions $stepped $held $vref] first second difference
+                lassign [lindex $conversions $stepped] time level
+                set until [lindex $times end]
+                if {$stepped + 1 < [llength $conversions]} {
+                    set until [lindex $conversions $stepped+1 0]
+                }
+                lassign [::ophel::scores::excursion $times $source $time $until $level] target crossing
+                puts [format "aperture %s: conversion %d (%.4f V, then %.4f V half way %.1f ns after the sampling instant) code %d, conversion %d (%.4f V held) code %d, difference %+d LSB" \
+                    $label $stepped $level $target [expr {($crossing - $time) * 1e9}] $first \
+                    $held [lindex $conversions $held 1] $second $difference]
+                dict lappend errors aperture_error_lsb $difference
             }
             ramp {
                 foreach index $indices {

@@ -77,9 +77,9 @@ foreach name {conversion_count fast_scored slow_scored} {
 if {[catch {
     set codes_table [::ophel::table::read [file join $folder convert_codes.txt]]
     set supply [::ophel::table::read [file join $folder convert_supply.txt]]
-    set conversions [::ophel::codes::conversions $codes_table -sample xcore.smp -input vin_source]
+    set conversions [::ophel::codes::conversions $codes_table -sample xcore.snd -input vin_source]
     set starts [::ophel::codes::edges [::ophel::table::column $codes_table time] \
-        [::ophel::table::column $codes_table xcore.smp] 0.6 rise]
+        [::ophel::table::column $codes_table xcore.snd] 0.6 rise]
 } message]} {
     fail $message
 }

@@ -5,10 +5,10 @@ package require ophel::codes
 package provide ophel::scores 1.0
 
 namespace eval ::ophel::scores {
-    namespace export read_plan code transition history ramp common_delay largest
+    namespace export read_plan code transition history aperture excursion ramp common_delay largest
 
     # Kinds of scored group and how many conversions each takes (0: one or more).
-    variable arity {transition 2 history 2 ramp 0}
+    variable arity {transition 2 history 2 aperture 2 ramp 0}
 }
 
 # Read a plan written by a deck: a line 'conversions N' and one line per scored
@@ -99,6 +99,43 @@ proc ::ophel::scores::history {conversions stepped held} {
     set first [code $conversions $stepped]
     set second [code $conversions $held]
     return [list $first $second [expr {$first - $second}]]
+}
+
+# Codes of a conversion whose input steps just after its sampling instant and of
+# one with the same level held, and their difference. The inputs at both sampling
+# instants must agree within half an LSB: a step that lands before the instant
+# would be scored against the wrong level. Returns {stepped held difference}.
+proc ::ophel::scores::aperture {conversions stepped held reference {bits 10}} {
+    set first [code $conversions $stepped]
+    set second [code $conversions $held]
+    set level [lindex $conversions $stepped 1]
+    set steady [lindex $conversions $held 1]
+    if {abs($level - $steady) >= $reference / double(1 << ($bits + 1))} {
+        error [format "scores: conversion %d sampled %.4f V, not the %.4f V of conversion %d" \
+            $stepped $level $steady $held]
+    }
+    return [list $first $second [expr {$first - $second}]]
+}
+
+# Value of a record farthest from a level between two times, and the first time
+# after the start at which the record crosses half way to it. Returns {farthest time}.
+proc ::ophel::scores::excursion {times values start end level} {
+    set farthest $level
+    foreach time $times value $values {
+        if {$time > $start && $time < $end && abs($value - $level) > abs($farthest - $level)} {
+            set farthest $value
+        }
+    }
+    if {$farthest == $level} {
+        error [format "scores: the input stays at %.4f V from %.4f us to %.4f us" \
+            $level [expr {$start * 1e6}] [expr {$end * 1e6}]]
+    }
+    set direction [expr {$farthest > $level ? "rise" : "fall"}]
+    foreach crossing [::ophel::codes::edges $times $values [expr {($level + $farthest) / 2.0}] $direction] {
+        if {$crossing > $start} {
+            return [list $farthest $crossing]
+        }
+    }
 }
 
 # Code against the ideal code of the input at its own sampling instant, which

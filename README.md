@@ -1,6 +1,6 @@
 # OPHEL
 
-OPHEL is a 10-bit microwatt successive-approximation ADC, hard IP on IHP SG13G2 in sg13_lv devices, for the housekeeping channel of a power-management chip. It converts a single-ended input over 0 to 1.0 V against a 1.0 V reference at 200 kS/s or 20 kS/s, chosen by the RATE pin, from a 1.08 to 1.32 V supply over -40 to 105 C. Its capacitor DAC is a junction-splitting array (J.-S. Lee and I.-C. Park, "Capacitor Array Structure and Switch Control for Energy-Efficient SAR Analog-to-Digital Converters", Section III): binary sections of cap_cmim units whose top plates are joined in series, one section per decision, so a bottom plate moves only once and the reference charge is set by the final code alone. The comparator's second input is the top of a replica array that never switches its bottom plates, so the switch charge and leakage of the floating tops reach both inputs.
+OPHEL is a 10-bit microwatt successive-approximation ADC, hard IP on IHP SG13G2 in sg13_lv devices, for the housekeeping channel of a power-management chip. It converts a single-ended input over 0 to 1.0 V against a 1.0 V reference at 200 kS/s or 20 kS/s, chosen by the RATE pin, from a 1.08 to 1.32 V supply over -40 to 105 C. Its capacitor DAC is a junction-splitting array (J.-S. Lee and I.-C. Park, "Capacitor Array Structure and Switch Control for Energy-Efficient SAR Analog-to-Digital Converters", Section III): binary sections of cap_cmim units whose top plates are joined in series, one section per decision, so a bottom plate moves only once and the reference charge is set by the final code alone. Every section top has its own switch to VCM, and the tops are let go before the input gate, so the sample is taken on the top plates and nothing that reaches the floating bottoms afterwards changes it. The comparator's second input is the top of a replica array that never switches its bottom plates, so the switch charge and leakage of the floating tops reach both inputs.
 
 ```
  VIN --TG--+ BUSH ---------------------------- (+1 unit)                  VDD/2 divider -- follower -- VCM
@@ -18,25 +18,30 @@ OPHEL is a 10-bit microwatt successive-approximation ADC, hard IP on IHP SG13G2 
 
 ## Results
 
-Figures are from the schematic with estimated wire loads unless marked otherwise. No figure comes from the model or from an extracted layout yet. Each names the run that made it: `convert` is `signoff sim signoff/ophel.toml convert --corner tt` (or the corner named), the others are the benches of the same name in `signoff/ophel.toml`, as run by `signoff run` in CI.
+Figures are from the schematic with estimated wire loads unless marked otherwise. No figure comes from the model yet, and the only layout figures are the first drawn cut's area and TOP's extracted capacitance; no bench simulates the extracted array yet. Each names the run that made it: `convert` is `signoff sim signoff/ophel.toml convert --corner tt` (or the corner named), the others are the benches of the same name in `signoff/ophel.toml`, each run at the corner named with `signoff sim` before the last CI run, which runs them all with `signoff run`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Code error, eight DC conversions, tt | 2 LSB (met) | 2 LSB | convert, tt | schematic |
-| Codes at 200 kS/s, tt (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 104, 258, 420, 564, 768, 944 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | schematic |
-| Codes at 20 kS/s, tt (0.02, 0.98 V) | 22, 1003 (ideal 20, 1003) | | convert, tt | schematic |
-| Code error, ff_hot | 14 LSB (not met): 2 LSB at 200 kS/s, 34 for 20 and 998 for 1003 at 20 kS/s | 2 LSB | convert, ff_hot | schematic |
-| Code error, ss_cold | 3 LSB (not met) before the input gate's dummies were resized | 2 LSB | convert, ss_cold | schematic |
-| Power at 200 kS/s | 15.5 uW (6.96 analog, 8.55 logic) | 20 uW | convert, tt | schematic, logic from OpenSTA |
-| Power at 20 kS/s | 1.94 uW (1.04 analog, 0.90 logic) | 4 uW | convert, tt | schematic, logic from OpenSTA |
-| Reference charge over Ctot*VREF | 0.187 | 0.45 | convert, tt | schematic |
+| Code error, eight DC conversions, tt | 1 LSB (met) | 2 LSB | convert, tt | schematic |
+| Codes at 200 kS/s, tt (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 104, 259, 420, 564, 767, 943 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | schematic |
+| Codes at 20 kS/s, tt (0.02, 0.98 V) | 20, 1003 (ideal 20, 1003) | | convert, tt | schematic |
+| Code error, ss_cold / ff_hot | 1 / 1 LSB (met); ff_hot reads 21 and 1004 at 20 kS/s | 2 LSB | convert, ss_cold and ff_hot | schematic |
+| Power at 200 kS/s | 15.2 uW (6.62 analog, 8.55 logic) | 20 uW | convert, tt | schematic, logic from OpenSTA |
+| Power at 20 kS/s | 1.94 uW (1.05 analog, 0.89 logic) | 4 uW | convert, tt | schematic, logic from OpenSTA |
+| Reference charge over Ctot*VREF | 0.190 | 0.45 | convert, tt | schematic |
 | Ctot | 10.0 pF, 1024 units (the replica's 1024 more are not counted) | | convert post script | schematic |
 | Comparator noise, 20 kS/s / 200 kS/s | 0.20 / 0.28 mV at tt, 0.29 / 0.34 mV at ff_hot | 0.4 mV | comparator_noise | schematic, .noise estimate |
 | Comparator offset sigma, 30 samples, 20 kS/s / 200 kS/s | 2.85 / 2.54 mV | 4 mV | comparator_offset, tt | schematic |
-| Sampling settle, full-scale step, 200 kS/s / 20 kS/s | 0.48 / 0.01 LSB (200 kS/s not met) | 0.25 LSB | vcm, tt | schematic |
-| Array decision error, forced codes, both arrays | 1.16 LSB at tt, 0.52 at ss_cold, 2.93 at ff_hot (ff_hot not met) | 2 LSB | code_widths | schematic |
-| Step across 1/4, 1/2, 3/4 of full scale, less one | 0 at tt and ss_cold, 1 LSB at ff_hot (not met) | 0 | transitions | schematic |
-| Ramp at a near-Nyquist slope, against the source | 45 LSB at tt, 51 at ss_cold (not met); within 1 LSB of the source 159 ns earlier | 1 LSB | ramp | schematic |
+| Sampling settle, full-scale step, 200 kS/s | 0.48 LSB at tt, 1.42 at ss_cold, 0.44 at ff_hot (not met) | 0.25 LSB | vcm | schematic |
+| Sampling settle, full-scale step, 20 kS/s | 0.01 LSB at tt, 0.01 at ss_cold, 0.249 at ff_hot | 0.25 LSB | vcm | schematic |
+| Input history, 98% after 2% (20 kS/s), 0.59 V after 0.41 V (200 kS/s) | 0 LSB at ss_cold and ff_hot | 1 LSB | history | schematic |
+| Full-scale step 50 ns after the sampling instant | 1 LSB at ss_cold, 0 at ff_hot | 2 LSB | history | schematic |
+| Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 3.98 LSB at ff_hot (not met; 15.1 before revision 3); the ss_cold transient stops at 78 us | 0.25 LSB | hold_drift | schematic |
+| Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt, ss_cold and ff_hot (not met) | 0 | transitions | schematic |
+| Ramp at a near-Nyquist slope, against the source | 38 LSB at tt, 45 at ss_cold (not met); within 1 LSB of the source 136 ns (tt) and 155 ns (ss_cold) earlier | 1 LSB | ramp | schematic |
+| Section switches' R*C spread, sections 0 to 8 | 0.76 ns at tt, 1.87 at ss_cold, 0.74 at ff_hot | 2 ns | dac_switches | schematic |
+| Send / Sinn resistance at VCM | 0.58 / 0.58 kOhm at tt, 1.33 / 1.33 at ss_cold | 2 kOhm | sampler_switches | schematic |
+| jsdac area, first drawn cut | 1.346e5 um^2 (466.8 x 288.3 um); TOP 7.65 fF | | layout/jsdac.tcl, signoff extract | extracted, not yet simulated |
 
 The first conversion after reset is not valid (it read 522 for 0.5 V at tt), so DRDY first rises after the second. Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -75,9 +80,8 @@ A conversion takes 16 clock cycles. The logic counts cycles on the rising edge a
 | Cycle and edge | Event |
 |---|---|
 | 14, falling | LSB taken, Sref and Sgnd open |
-| 15, rising | sampling starts: VIN to BUSH and BUSL, every driver both on, Sp1..Sp9 of both arrays, Send and Sinn closed; DOUT and DRDY update |
-| 2, falling | the input gate opens: the sampling instant, 3.5 cycles after the start; the bottom plates float as one node while the ladder settles |
-| 3, falling | Send, Sinn and Sp1..Sp9 of both arrays open |
+| 15, rising | sampling starts: VIN to BUSH and BUSL, every driver both on, Sp1..Sp9, the section switches of both arrays, Send and Sinn closed; DOUT and DRDY update |
+| 2, falling | the sampling instant, 3.5 cycles after the start: Send, Sinn, every section switch and Sp1..Sp9 of both arrays open, so every top floats; the input gate opens about 2 ns later |
 | 4, rising | drivers and bus link release the bottom plates |
 | 4, falling | Sref ties BUSH to VREF, Sgnd ties BUSL to VSS, B0 goes low |
 | 5 to 14 | decision k = 0..9: the latch evaluates while CLK is high; at the falling edge bit = not CMP, node B(9-k) goes to BUSH or BUSL and Sp(k+1) closes in both arrays (k <= 8) |
@@ -95,7 +99,8 @@ Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and s
 | flow/ | Yosys script for the logic's power netlist |
 | signoff/ | ophel.toml, the copied limits and the pending list |
 | tests/ | tcltest suites, cases/ (decks the tests run) and faults/ (planted patches) |
-| doc/ | design review table and design notes |
+| layout/ | jsdac.tcl, the Magic script that draws the array (`make layout`), and jsdac.toml, its sign-off configuration until it moves to signoff/ |
+| doc/ | design review table, design notes, revision 3 of the sampling scheme and the layout plot |
 
 ## Testbenches
 
@@ -103,17 +108,17 @@ Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and s
 |---|---|
 | convert | whole converter with the logic through d_cosim: six DC inputs at 200 kS/s, then 2% and 98% of full scale at 20 kS/s, each scored after its own input step; power of VDD, VREF and IBIAS plus the logic's OpenSTA power; reference charge over Ctot*VREF |
 | transitions | whole converter: DC inputs 0.5 LSB either side of 1/4, 1/2 and 3/4 of full scale differ by one code |
-| history | whole converter: 98% after 2% against 98% after 98% at 20 kS/s, 0.59 V after 0.41 V against 0.59 V after 0.59 V at 200 kS/s |
+| history | whole converter: 98% after 2% against 98% after 98% at 20 kS/s, 0.59 V after 0.41 V against 0.59 V after 0.59 V at 200 kS/s, and a full-scale step 50 ns after the sampling instant against the same level held |
 | ramp | whole converter at 200 kS/s: ramps at the slope of a -1 dBFS sine at 97.7 kHz through 1/2 and 1/4 of full scale, codes against the input at the sampling instant |
-| hold_drift | forced codes at 20 kS/s against the same at 200 kS/s: drift of TOP against the replica's TOP at every decision |
+| hold_drift | six forced codes at 20 kS/s, against a run whose half periods after the sampling instant are ten times shorter: drift of TOP against the replica's TOP at every decision |
 | code_widths | forced-code run of both arrays: every decision's input-referred error, and the LSB decision against the others |
 | comparator_noise | .noise of bias, preamplifier and latch input stage at each rate, an estimate because ngspice has no periodic noise |
 | comparator_offset | clocked comparator with a slow differential ramp, flip point at each rate, 30 mismatch samples |
 | metastable | comparator with both inputs at VCM, clocked with the convert deck's solver options: every period completes |
 | bias | tail current at both RATE levels |
 | preamp_sweep | up and down sweep of the preamplifier: gain and hysteresis of its cross-coupled load |
-| dac_switches | series-switch and driver resistance, off current of the open Sp2 and Sp9 and of the drivers |
-| sampler_switches | input gate and Send resistance, off current of Send |
+| dac_switches | series-switch and driver resistance, off current of the open Sp2 and Sp9 and of the drivers, R*C spread of the section switches |
+| sampler_switches | input gate, Send and Sinn resistance, off current of Send |
 | vcm | VCM level, follower current, sampling settle after a full-scale step and the input gate's charge left on the floating bottoms |
 
 `make crossings` runs the block benches once at the crossing corners of benches/crossings.toml, outside CI, and `make mismatch` runs five mismatch samples of the whole converter at tt. Both are recorded in doc/design_notes.md when run.

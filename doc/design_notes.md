@@ -59,7 +59,7 @@ These notes cover the second revision, in which the comparator's second input be
 
 **The whole-converter transient ran a hundred times slower.** Each n-well tied to a section top was first modelled with the kit's n+ to substrate antenna diode (dantenna) of the well's size. With those diodes, 0.3 us of the convert deck took over 12 minutes, and without them 6 s. The wells are now capacitors at the diode's junction density, which overstates them, and their leakage is not simulated because the PDK has no n-well diode model.
 
-**"Timestep too small" at ss_cold.** From a 50 ns supply ramp, with a 20 ns maximum step, the convert deck stopped at 34.9 us, on the falling edge of decision 6 in the 0.92 V conversion (method gear), or at 29.0 us, decision 3 of the 0.75 V conversion (method trap). A 2 ns maximum step carried that netlist through the whole run (24 minutes of CPU), and abstol 1e-14, vntol 1e-7 and chgtol 1e-16 carried the first 40 us through in 1840 s against 832 s for the 2 ns step. After the input gate's dummies were resized, the 2 ns step stopped at 24.3 us (decision 4 of the 0.55 V conversion) and a 1 ns step at 24.6 us, so a smaller step only moves the failure. The failing time points could not converge in the default 10 Newton iterations. With itl4=100 and the 20 ns step, the first 37 us finished in 363 s, and the decks of the whole converter use those options. They are not enough: in CI the convert deck still stops at 128.2 us at ss_cold (decision 7 of the 2% conversion at 20 kS/s) and the history deck at 97.6 us at tt and 41.3 us at ss_cold, each on a decision's falling edge. This stays open, and the next step is to find the node that fails to converge there. The comparator alone at a perfectly balanced input (benches/metastable.sp) completes every period at every corner with them, so a slow latch alone does not explain the failure.
+**"Timestep too small" at ss_cold.** From a 50 ns supply ramp, with a 20 ns maximum step, the convert deck stopped at 34.9 us, on the falling edge of decision 6 in the 0.92 V conversion (method gear), or at 29.0 us, decision 3 of the 0.75 V conversion (method trap). A 2 ns maximum step carried that netlist through the whole run (24 minutes of CPU), and abstol 1e-14, vntol 1e-7 and chgtol 1e-16 carried the first 40 us through in 1840 s against 832 s for the 2 ns step. After the input gate's dummies were resized, the 2 ns step stopped at 24.3 us (decision 4 of the 0.55 V conversion) and a 1 ns step at 24.6 us, so a smaller step only moves the failure. The failing time points could not converge in the default 10 Newton iterations. With itl4=100 and the 20 ns step, the first 37 us finished in 363 s, and the decks of the whole converter use those options. They are not enough: in CI the convert deck still stops at 128.2 us at ss_cold (decision 7 of the 2% conversion at 20 kS/s) and the history deck at 97.6 us at tt and 41.3 us at ss_cold, each on a decision's falling edge. The stop was later traced to the clock pin (revision 3, below). The comparator alone at a perfectly balanced input (benches/metastable.sp) completes every period at every corner with them, so a slow latch alone does not explain the failure.
 
 **Gain error from the input gate's channel charge.** With the input gate now opening first, its channel charge lands on the floating bottoms and stays in the sample, where before it only moved plates whose charge no longer counted. The first revision-2 run at tt read low inputs high and high inputs low (+2 LSB at 0.10 V, -3 LSB at 0.92 V, +5 LSB at 0.02 V at 20 kS/s). Probing BUSH across the gate's opening showed +1.8 mV at 0.10 V falling to -0.2 mV at 0.55 V with full-size dummies, and -2.0 mV to +1.3 mV without. Runs of the second conversion after power-up with no dummy, with the NMOS dummy only and with the PMOS dummy only gave each dummy's share, and a fit put the dummies at 0.45 (NMOS) and 0.35 (PMOS) of the gate. They leave -0.5 to +0.3 mV from 0.05 V to 0.95 V at tt, and within 0.6 mV at the ss and ff models.
 
@@ -67,7 +67,7 @@ These notes cover the second revision, in which the comparator's second input be
 
 **Send facing END.** With Send's PMOS on END and its well tied to END, an open Send passes 64 pA at END = VCM + 0.5 V, 183 pA at VCM and 768 pA at VCM - 0.5 V at ff_hot (the last mostly gate current of the PMOS in accumulation, from SNDB into the well). The replica's Sinn sees the part at VCM, so what counts is about 0.8 nA per volt of END's excursion. The same gate current flows from SPB9 into the Sp9 well (0.5 to 1.6 nA over END = 1.16 to 0.16 V), because that PMOS has 69 um^2 of gate.
 
-**Codes far from mid-scale at ff_hot and 20 kS/s.** With the replica and the resized dummies, the 200 kS/s codes come within 2 LSB at ff_hot, but at 20 kS/s 2% of full scale reads 34 for 20 and 98% reads 998 for 1003. Both errors pull the code towards mid-scale. At 2% of full scale the wrong decision corresponds to TOP moving about 8 mV towards the replica's TOP by decision 4, against the residue that holds it above. The preamplifier's input current differs by only 8 pA between its inputs when TOP is 0.2 V high (kit models, ff_hot), which is too little. The voltage-dependent gate current of the closed series switches (design review N3) and Sgnd's off current on the floating bottoms (crossing runs) are the next suspects, and the forced-code hold-drift bench, which splits the drift by decision, is the tool to tell them apart. This stays open.
+**Codes far from mid-scale at ff_hot and 20 kS/s.** With the replica and the resized dummies, the 200 kS/s codes come within 2 LSB at ff_hot, but at 20 kS/s 2% of full scale reads 34 for 20 and 98% reads 998 for 1003. Both errors pull the code towards mid-scale. At 2% of full scale the wrong decision corresponds to TOP moving about 8 mV towards the replica's TOP by decision 4, against the residue that holds it above. The preamplifier's input current differs by only 8 pA between its inputs when TOP is 0.2 V high (kit models, ff_hot), which is too little. The voltage-dependent gate current of the closed series switches (design review N3) and Sgnd's off current on the floating bottoms (crossing runs) are the next suspects, and the forced-code hold-drift bench, which splits the drift by decision, is the tool to tell them apart. The hold-drift bench later found the cause (below), and revision 3 removed it.
 
 ## Crossing runs
 
@@ -106,3 +106,32 @@ The whole CI run of revision 2 took 50 min 22 s on 8 cores, against the 30-minut
 ## Hold drift on the forced-code bench
 
 benches/hold_drift.sp forces six codes (64, 544, 501, 522, 20 and 1003) on both arrays at 20 kS/s and compares each with a run identical up to Send's opening whose later half periods ending at a line edge are ten times shorter, so the preamp has settled as far at every strobe in both. A reference run at 200 kS/s was tried first and read 69 to 77 LSB at decision 0, none of it drift, because the preamp loads TOP about 7 fF more at RATE high. The drift misses 0.25 LSB at every corner: 2.18 LSB at tt, 0.35 at ss_cold and 15.1 at ff_hot. Most of it is charge on the floating bottoms between the input gate's opening and Send's opening. At low inputs the on-state NMOS with their gates at VDD (bus link XBN, dummy XVND, the NMOS drivers) pass gate current into the bottoms (XBN alone 19.4 nA at ff_hot, 1.7 nA at tt), and at high inputs XGND's off current takes charge out (16.8 nA at ff_hot with BUSL at 0.98 V). The tops' own drift is 0.1 to 0.4 LSB at tt and 1 to 2 LSB at ff_hot near mid-scale, where the joined group draws about 20 nA. These are the leads for the ff_hot codes at 20 kS/s. The same bench shows that when Send and Sp open, the DAC's floating bottoms jump about 0.3 V at ff_hot while the replica's tops move only 7 mV, so the two arrays do not open their switches under the same conditions, and that the input gate's dummies, fitted at tt, leave +2.2 mV near 0.25 V at ff_hot, which is what code_widths shows there.
+
+## Revision 3: section switches
+
+Revision 3 (doc/revision3.md) gives every section top of both arrays its own switch to VCM and makes the opening of Send, Sinn, these switches and Sp the sampling instant, with the input gate opening about 2 ns later on the same edge.
+
+**Bottom plates charging before Send opened.** In revision 2 the bottoms floated as one node for a whole clock period between the input gate's opening and Send's, while the tops were still held at VCM. Any current into the bottoms then changed the charge of the whole array: gate current of the on-state NMOS at low inputs (bus link 19.4 nA, the input gate's NMOS dummy 17.4 nA at ff_hot) and Sgnd's gate-induced drain leakage at high inputs (16.8 nA). At 20 kS/s this was 11 mV of sample, and the replica could not match it because its bottoms never float. With the tops floating first, the same currents move bottoms and tops together and leave the tops' charge alone. The convert deck now reads every conversion within 1 LSB at tt (104 259 420 564 767 943, and 20 and 1003 at 20 kS/s) and at ff_hot (105 259 420 565 767 944, 21 and 1004), where revision 2 read 34 for 20 and 998 for 1003.
+
+**An input step while the tops float.** The first draft of revision 3 opened the input gate one cycle after the tops. In a one-section transient at ff_hot a full-scale step in that cycle pushed the floating tops to 1.63 V and -0.4 V, and the leakage through the switches' junctions and wells left 4 to 12 LSB. The input gate now opens about 2 ns after the tops float, on the same edge, from a chain of kit delay cells in ctrlbuf.
+
+**Section switches sized by R*C, not by width.** Scaling Send by each section's units alone gave closed-pair R*C from 5.8 to 8.6 ns at ss_cold, because the minimum-width pairs on sections 0 to 2 and the narrow ones near them conduct differently near threshold. A DC sweep of each closed pair 10 mV from VCM set the widths and lengths so that every top has 5.9 to 7.8 ns at ss_cold, against Send's 6.4 ns on END.
+
+**"Timestep too small" on falling clock edges.** Every stop of the whole-converter decks fell 1.6 to 2.2 ns into the 5 ns fall of the clock pin, with the pin near 0.6 V at ss_cold, where the pin buffer starts to switch, and ngspice failed to converge even at its smallest step ("cause unrecorded", so no node failed the convergence test). Runs of the first 60 us of an old history deck at ss_cold, each with one change, gave no setting that held: gmin = 1e-15 carried the whole history deck through at tt but stopped at ss_cold at 69.4 us instead of 41.3 us; without rshunt, with 100 ps bridge delays, with hysteresis on the bridges or with the second-order gear method the stop only moved; a 2 ns largest step stopped the revision-3 convert deck at 8.3 us. With the logic removed and its lines held, the clock alone ran through. A pin is more than a buffer's gate: with 1 pF of pad and wiring on the clock pin (the 1 kOhm source then has a 1 ns time constant), the revision-3 convert deck finished at ss_cold with every code within 1 LSB, where the same deck without it stopped at 9.6 us. The whole-converter decks now carry that capacitance. With tighter abstol, vntol and chgtol instead, the same deck ran 30 minutes of CPU without stopping before it was ended to free the core; that setting was not taken because it costs time.
+
+**Middle nodes of the open series pairs.** When a series pair opens NMOS first, the PMOS's rising gate and channel charge lift the floating middle node until the PMOS's junction into its well (the section top) conducts: at ss_cold the Sp6 to Sp9 middle nodes and Send's sit 0.4 to 0.5 V above their tops, above VDD. The charge that leaves through that junction lands on the section top, in the DAC and in the replica alike. No row shows an error from it yet; the mismatch and hold-drift runs are where it would show.
+
+**Codes one low above mid-scale at 200 kS/s.** With revision 3 the convert deck reads 564, 767 and 943 for inputs whose ideal codes are 565, 768 and 944 at tt (the same at ss_cold), while the 20 kS/s codes are exact. The transitions bench therefore finds both inputs 0.5 LSB either side of 1/4, 1/2 and 3/4 of full scale on the lower code at every corner (step error 1 LSB, against 0 at tt and ss_cold in revision 2). Because the slow rate is exact, the shift is in something that has less time at 200 kS/s: the sampling settle (0.48 LSB at tt for a full-scale step) or the comparator's recovery between decisions. It is not found yet.
+
+## Drawn array, first cut
+
+layout/jsdac.tcl draws jsdac from the kit's cap_cmim, sg13_lv_nmos and sg13_lv_pmos generators: 1024 units of 5.0 x 6.2 um pitch in a 32 x 32 grid inside a ring of 132 dummy units on VSS, one section top a column on TopMetal1, the END, T8, T7 and T6 columns in mirrored pairs about the centre, and the same row pattern of bottom nodes in every column (B9, B8, B7 and B6 rows mirrored about the centre row), so each of the large sections has its centroid at the array's centre. The switches and drivers sit in one row below a Metal3 channel, each PMOS of a series or section switch in its own guard ring tied to its section top. The area is 466.8 x 288.3 um.
+
+**TOP at 130 fF.** The first cut ran TOP and T1 down the mixed column on Metal2 between grounded shields: TOP extracted at 130 fF, which would have cut a(0) from 0.58 to about 0.12. Section 0's and section 1's units now sit at the corner next to their switches, with a few um of wire and spacing instead of shields: TOP extracts at 7.65 fF and T1 at 13.0 fF.
+
+**DRC.** The generator's default guard ring put its implant within 0.3 um of the gate (pSD.i, pSD.j), which `diff_gate_space 0.3` clears, and narrow fingers crowded the gate contact into the source and drain pads, which `gate_to_polycont 0.4` clears. The kit's DRC decks then report no error, and `signoff extract` matches the schematic.
+
+**Coupling of TOP and T1 (design review C1).** TOP couples 0.49 fF to BUSH and 0.44 fF to B0, and T1 0.79 fF to B9, against the 0.08 fF that the review set; TOP to B9 is 0.039 fF. Each of these is the fringe of a node's own units to their own bottom plates, about 0.5 fF a unit all over the array, which no wiring removes. Whether the review's limit was meant to exclude a unit's own plates, and what these couplings do at 1/4 and 3/4 of full scale, is for the extracted runs.
+
+**Hold drift after revision 3.** The hold-drift bench, moved to the new timeline, reads 3.98 LSB at ff_hot (code 1003, with 1.5 to 3.8 LSB at the other five inputs), against 15.1 LSB in revision 2: the bottom-plate charge is gone, and what is left is the tops' own drift and the PMOS gate current of the series and section switches into their tops, which the replica sees only at VCM (design review V2). At ss_cold the deck first failed to find its operating point, like the code-widths deck, and both now ramp their supplies from zero as the convert deck does; the hold-drift transient then stopped with "timestep too small" at 78.0 us, with trouble at the supply node of its first instance, on a forced line edge. A deck of this bench prints no figure when its transient stops short.
+
