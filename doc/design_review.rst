@@ -205,7 +205,9 @@ stand in ``signoff/pending``.
      - SND, SNDB and VCM carry twice the gate area.
      - M
      - SND on buf_8 and SNDB on inv_8.
-     - ``vcm`` and the whole-converter benches.
+     - The whole-converter benches. The ``vcm`` bench puts the whole array
+       on END as stand-in capacitors, so it does not carry the section
+       switches' load yet.
    * - V6
      - A replica whose VCM, SND or SNDB port is tied off samples its small
        sections only through Sinn and the ladder.

@@ -41,7 +41,7 @@ XIRN RATEB RATE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 * Only the tail of the array charge sets the sampling error, and it decays through the
 * 10 kOhm source, the switches and the output resistance in series. At 8 uA (RATE=1)
 * the output is 2.1 kOhm, about 21 ns of the 165 ns time constant on the 10 pF array.
-* Send is closed for 4.5 of 16 clock periods, so a conversion averages about 2.6 uA.
+* Send is closed for 3.5 of 16 clock periods, so a conversion averages about 2.1 uA.
 * At RATE=0 the shifters carry a tenth and only the first quarter of the legs is
 * switched in: 0.35 uA and about 110 kOhm, 1.2 us against the 10.9 us window.
 XNA DA GN VCM VSS sg13_lv_nmos w=12u l=0.2u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u

@@ -135,3 +135,5 @@ layout/jsdac.tcl draws jsdac from the kit's cap_cmim, sg13_lv_nmos and sg13_lv_p
 
 **Hold drift after revision 3.** The hold-drift bench, moved to the new timeline, reads 3.98 LSB at ff_hot (code 1003, with 1.5 to 3.8 LSB at the other five inputs), against 15.1 LSB in revision 2: the bottom-plate charge is gone, and what is left is the tops' own drift and the PMOS gate current of the series and section switches into their tops, which the replica sees only at VCM (design review V2). At ss_cold the deck first failed to find its operating point, like the code-widths deck, and both now ramp their supplies from zero as the convert deck does; the hold-drift transient then stopped with "timestep too small" at 78.0 us, with trouble at the supply node of its first instance, on a forced line edge. A deck of this bench prints no figure when its transient stops short.
 
+**Decision errors on the forced-code bench after revision 3.** Before its supplies ramped from zero, the code-widths deck read a worst decision error of 1.09 LSB at tt and 0.449 LSB for the LSB decision against the others (under 0.04 in revision 2). Decision 9 lies within 0.08 LSB of the input in 17 of 18 runs, so the sample itself is accurate, but decisions 0 to 8 read high by an amount that depends only on the decision: 0.65 LSB at decision 0, about 1.0 at decision 1, down to 0.13 to 0.20 at decision 8, alike on both halves of the range. That pattern fits switch charge at the sampling edge that is diluted as sections join and divides differently in the two arrays: when the switches open, the DAC's bottoms still hang on the input gate and the 10 kOhm source, while the replica's sit on VSS. It is not proven. The same deck version read a hold drift of 0.63 LSB at tt.
+
