@@ -57,7 +57,7 @@ Run the product tests:
 
     make test
 
-`bash .ci/run` does both builds, the tests and `signoff run` on every configuration in `signoff/`.
+`bash .ci/run` does both builds, the tests and `signoff run` on every configuration in `signoff/`. `make layout` draws the array with Magic into build/layout/jsdac.gds; its configuration, layout/jsdac.toml, is not part of CI yet.
 
 ## Pins
 
