@@ -37,6 +37,7 @@ Figures are from the schematic with estimated wire loads unless marked otherwise
 | Input history, 98% after 2% (20 kS/s), 0.59 V after 0.41 V (200 kS/s) | 0 LSB at ss_cold and ff_hot | 1 LSB | history | schematic |
 | Full-scale step 50 ns after the sampling instant | 1 LSB at ss_cold, 0 at ff_hot | 2 LSB | history | schematic |
 | Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 3.98 LSB at ff_hot (not met; 15.1 before revision 3); the ss_cold transient stops at 78 us | 0.25 LSB | hold_drift | schematic |
+| Array decision error, forced codes, both arrays / LSB decision against the others | 1.08 / 0.448 LSB at tt, 0.81 / 0.315 at ss_cold, 1.22 / 0.463 at ff_hot | 2 / 0.5 LSB | code_widths (CI run of d4e3e33) | schematic |
 | Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt, ss_cold and ff_hot (not met) | 0 | transitions | schematic |
 | Ramp at a near-Nyquist slope, against the source | 38 LSB at tt, 45 at ss_cold (not met); within 1 LSB of the source 136 ns (tt) and 155 ns (ss_cold) earlier | 1 LSB | ramp | schematic |
 | Section switches' R*C spread, sections 0 to 8 | 0.76 ns at tt, 1.87 at ss_cold, 0.74 at ff_hot | 2 ns | dac_switches | schematic |

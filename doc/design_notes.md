@@ -137,3 +137,5 @@ layout/jsdac.tcl draws jsdac from the kit's cap_cmim, sg13_lv_nmos and sg13_lv_p
 
 **Decision errors on the forced-code bench after revision 3.** Before its supplies ramped from zero, the code-widths deck read a worst decision error of 1.09 LSB at tt and 0.449 LSB for the LSB decision against the others (under 0.04 in revision 2). Decision 9 lies within 0.08 LSB of the input in 17 of 18 runs, so the sample itself is accurate, but decisions 0 to 8 read high by an amount that depends only on the decision: 0.65 LSB at decision 0, about 1.0 at decision 1, down to 0.13 to 0.20 at decision 8, alike on both halves of the range. That pattern fits switch charge at the sampling edge that is diluted as sections join and divides differently in the two arrays: when the switches open, the DAC's bottoms still hang on the input gate and the 10 kOhm source, while the replica's sit on VSS. It is not proven. The same deck version read a hold drift of 0.63 LSB at tt.
 
+In the CI run of the revision-3 commit, with the supplies ramped, the code-widths deck met both rows at every corner: worst decision error 1.08, 0.81 and 1.22 LSB and LSB-decision step 0.448, 0.315 and 0.463 LSB at tt, ss_cold and ff_hot, against 2 and 0.5 LSB. The step row has little margin left. The hold-drift deck read 0.62 LSB at tt and again stopped at 78.0 us at ss_cold.
+
