@@ -6,9 +6,9 @@ RTL := rtl/ophel_clock_gate.sv rtl/ophel_dual_edge.sv rtl/ophel_sar.sv
 COSIM := $(BUILD)/cosim/ophel_sar.so
 LOGIC := $(BUILD)/logic/ophel_sar.v
 
-.PHONY: all netlist cosim logic test rules layout tt mismatch signoff crossings clean
+.PHONY: all netlist cosim logic test rules layout pex plot tt mismatch signoff crossings clean
 
-all: netlist cosim logic
+all: netlist cosim logic layout pex
 
 # Type out the array netlist and check it against the committed copy.
 netlist: spice/jsdac.spice
@@ -36,6 +36,17 @@ $(LOGIC): $(RTL) flow/synth.tcl
 	OPHEL_NETLIST=$@ yosys -c flow/synth.tcl > $(BUILD)/logic/synth.log 2>&1 \
 	    || { tail -20 $(BUILD)/logic/synth.log; exit 1; }
 
+# Plot the drawn array for the documents (doc/jsdac_layout.png).
+plot: $(BUILD)/layout/jsdac.gds
+	klayout -zz -r layout/plot.py -rd gds=$(BUILD)/layout/jsdac.gds -rd png=doc/jsdac_layout.png
+
+# Extract the drawn array and merge its parallel fingers for the converter's benches.
+pex: $(BUILD)/layout/jsdac_pex.spice
+$(BUILD)/layout/jsdac_pex.spice: $(BUILD)/layout/jsdac.gds tools/merge_fingers.tcl
+	signoff extract signoff/jsdac.toml jsdac > $(BUILD)/layout/extract.log 2>&1 \
+	    || { cat $(BUILD)/layout/extract.log; exit 1; }
+	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/jsdac.spice > $@.new && mv $@.new $@
+
 test:
 	tclsh tests/all.tcl
 
@@ -46,10 +57,14 @@ rules:
 	klayout -b -r tools/kit_rules.drc -rd input=$(GDS) \
 	    -rd report=$(BUILD)/rules/$(basename $(notdir $(GDS))).lyrdb
 
-# Draw the array with the kit's generators (build/layout/jsdac.gds).
-layout:
+# Draw the array with the kit's generators.
+layout: $(BUILD)/layout/jsdac.gds
+$(BUILD)/layout/jsdac.gds: layout/jsdac.tcl spice/jsdac.spice
+	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	    layout/jsdac.tcl < /dev/null
+	    layout/jsdac.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 # Main job: the eight conversions at the typical corner.
 tt: all

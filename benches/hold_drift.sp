@@ -14,6 +14,7 @@ hold_drift: top drift over the 20 kS/s hold, forced codes
 .param unit = {(0.5 + 0.5*short)*period}
 .param reference = {sample + 2*short*period}
 .param stop_time = {reference + 9*unit + 0.75*period}
+.param line_load = 100f
 .func bitof(value, n) {floor(value/pwr(2, n)) - 2*floor(value/pwr(2, n + 1))}
 
 .param vin1 = {64.5*lsb}
@@ -39,6 +40,9 @@ hold_drift: top drift over the 20 kS/s hold, forced codes
 * One logic line through 1 kOhm that holds its value from each decision to the next
 * conversion's start. It is high while sampling and falls at its release. Phases are in
 * clock periods from the conversion start.
+* Each line carries the wire load of a routed logic output. With the bare buffer gates
+* there, the transient stopped with "timestep too small" at ss_cold 1.5 ns into the
+* rise of L_SP9 and L_DN1, with both lines still at 0.32 V.
 .subckt decided_line line bit=0 decision=0 release=0
 vline source 0 pwl(0 {vdd} {start+release*period} {vdd} {start+release*period+5n} 0
 + {start+decision*period} 0 {start+decision*period+5n} {bit*vdd} {second} {bit*vdd}
@@ -46,6 +50,7 @@ vline source 0 pwl(0 {vdd} {start+release*period} {vdd} {start+release*period+5n
 + {sample+(release-3.5)*short*period+5n} 0 {reference+(decision-5.5)*unit} 0
 + {reference+(decision-5.5)*unit+5n} {bit*vdd})
 rline source line 1k
+cline line 0 {line_load}
 .ends decided_line
 
 * One line high from each conversion start to a fixed phase
@@ -54,6 +59,7 @@ vline source 0 pwl(0 {vdd} {start+high_until*period} {vdd} {start+high_until*per
 + {second} 0 {second+5n} {vdd} {sample+(high_until-3.5)*short*period} {vdd}
 + {sample+(high_until-3.5)*short*period+5n} 0)
 rline source line 1k
+cline line 0 {line_load}
 .ends phase_line
 
 * One converter on its own supply, reference, input and bias, with forced logic lines
@@ -102,11 +108,13 @@ vref_on ref_on_source 0 pwl(0 0 {start+5.5*period} 0 {start+5.5*period+5n} {vdd}
 + {start+15.5*period} {vdd} {start+15.5*period+5n} 0 {reference} 0 {reference+5n} {vdd}
 + {reference+10*unit} {vdd} {reference+10*unit+5n} 0)
 rref_on ref_on_source l_ref 1k
+cref_on l_ref 0 {line_load}
 vdn0 dn0_source 0 pwl(0 {vdd} {start+5*period} {vdd} {start+5*period+5n} 0
 + {start+5.5*period} 0 {start+5.5*period+5n} {vdd} {start+15.5*period} {vdd}
 + {start+15.5*period+5n} 0 {second} 0 {second+5n} {vdd} {sample+1.5*short*period} {vdd}
 + {sample+1.5*short*period+5n} 0 {reference} 0 {reference+5n} {vdd})
 rdn0 dn0_source l_dn0 1k
+cdn0 l_dn0 0 {line_load}
 
 * Series switches: Sp(m) opens with Send and closes at decision m-1
 xsp1 l_sp1 decided_line bit=1 decision=6.5 release=3.5

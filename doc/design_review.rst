@@ -102,9 +102,12 @@ stand in ``signoff/pending``.
        at decision 0 shifts the quarter-scale thresholds: 0.3 fF gives 2 LSB.
      - S
      - The layout must shield the tops and wiring of sections 0 and 1 and keep
-       their stray coupling under 0.08 fF.
-     - Extracted-array runs either side of 0.25 V and 0.75 V, pending with the
-       layout.
+       their stray coupling under 0.08 fF. The drawn array puts grounded lines
+       beside TOP's and T1's lines and between every two section tops in the
+       columns and the channel. TOP couples 0.24 fF to T1 and T1 0.24 fF to
+       T2 (not met, pending as stray_coupling_C1).
+     - ``transitions`` on the extracted array at every corner (inputs 0.5 LSB
+       either side of 1/4, 1/2 and 3/4 of full scale).
    * - C2
      - With Send open and Sp still closed for T/2, a moving input shifts charge
        through TOP's parasitic into section 0: about 22 mV at decision 0 for a
@@ -148,7 +151,7 @@ stand in ``signoff/pending``.
        VCM, sized for one common R*C, so Send, Sinn, the section switches and
        Sp open together at the sampling instant and the input gate opens 2 ns
        later.
-     - ``ramp`` at tt and ss_cold; ``dac_switches`` (section_rc_spread_ns).
+     - ``ramp`` at tt and ss_cold; ``dac_sections`` (section_rc_spread_ns).
    * - N3
      - A closed Sp's gate current depends on its node's voltage, so groups that
        sit above VCM leak unlike the replica's: about 0.4 LSB at decision 3
@@ -193,7 +196,8 @@ stand in ``signoff/pending``.
        near-Nyquist input.
      - M
      - Each pair sized by a DC sweep, minimum-width pairs lengthened.
-     - ``dac_switches`` (section_rc_spread_ns at most 2 ns); ``ramp``.
+     - ``dac_sections`` in signoff/jsdac.toml, on the extracted array
+       (section_rc_spread_ns at most 2 ns); ``ramp``.
    * - V4
      - SND and SNDB differ by one buffer stage, so which device of a section
        pair opens first is not controlled.
@@ -205,9 +209,8 @@ stand in ``signoff/pending``.
      - SND, SNDB and VCM carry twice the gate area.
      - M
      - SND on buf_8 and SNDB on inv_8.
-     - The whole-converter benches. The ``vcm`` bench puts the whole array
-       on END as stand-in capacitors, so it does not carry the section
-       switches' load yet.
+     - The whole-converter benches, and ``vcm``, which drives both drawn
+       arrays with the preamplifier on their tops.
    * - V6
      - A replica whose VCM, SND or SNDB port is tied off samples its small
        sections only through Sinn and the ladder.

@@ -80,12 +80,22 @@ proc by_pair {k odd two four eight sixteen} {
     if {$k == 8} { return $eight }
     return $sixteen
 }
+# Column tops in blocks about the centre: END inside, then T8, T7, T6 and the mixed and T5
+# columns at the edges. Each block is mirrored, so its centroid stays at the centre, and
+# two section tops meet only at the few block edges, where a grounded line separates them.
+proc by_block {k} {
+    if {$k <= 8} { return END }
+    if {$k <= 12} { return T8 }
+    if {$k <= 14} { return T7 }
+    if {$k == 15} { return T6 }
+    return {}
+}
 array set column_top {}
 array set row_bottom {}
 for {set k 1} {$k <= $size / 2} {incr k} {
     set low [expr {$size / 2 - $k}]
     set high [expr {$size / 2 - 1 + $k}]
-    set top [by_pair $k END T8 T7 T6 {}]
+    set top [by_block $k]
     set bottom [by_pair $k B9 B8 B7 B6 {}]
     if {$top eq ""} {
         set column_top($low) MIX
@@ -169,12 +179,35 @@ snap internal
 box values 0 0 0 0
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 2.5 l 2.5]
 load jsdac
-proc cx {column} { return [expr {($column + 1) * $::pitch_x}] }
+
+# Widen the pitch at every block edge for a grounded TopMetal1 line between the two tops.
+# The mixed column's lines and patches reach 3.6 um right of its centre, so its edge is wider.
+set edge_gap 2.4
+set mixed_gap 4.8
+array set column_x {}
+set x [expr {-1 * $pitch_x}]
+set shields {}
+for {set column -1} {$column <= $size} {incr column} {
+    set x [expr {$x + $pitch_x}]
+    set column_x($column) $x
+    if {$column >= 0 && $column < $size - 1 && $column_top($column) ne $column_top([expr {$column + 1}])} {
+        set gap [expr {$column == $mixed_column || $column + 1 == $mixed_column ? $mixed_gap : $edge_gap}]
+        set left [expr {$x + ($column == $mixed_column ? 3.57 : 1.05)}]
+        set x [expr {$x + $gap}]
+        lappend shields [expr {($left + $x + $pitch_x - 1.05) / 2.0}]
+    }
+}
+proc cx {column} { return $::column_x($column) }
 proc cy {row} { return [expr {($row + 1) * $::pitch_y}] }
 
 # Offsets of the mixed column's vertical Metal2 lines
-# TOP and T1 keep a wide space to every other line instead of a grounded shield.
-set mixed_offset [dict create TOP -1.47 T1 -0.6 T2 0.35 T3 0.92 T4 1.47]
+# TOP and T1 keep a wide space to every other line, and T2, T3 and T4 have grounded
+# lines between them.
+set mixed_offset [dict create TOP -1.47 T1 -0.6 T2 0.35 T3 1.55 T4 2.75]
+set mixed_shields {0.95 2.15}
+
+# TOP and T1 lines get grounded neighbours too, tied down into the dummy row's plate
+set mixed_low_shields {-1.035 -0.125}
 set gap_y 2.76
 set drop_y 2.65
 
@@ -231,6 +264,11 @@ rect m6 [expr {$low_x - 1.05}] [expr {$high_y - 1.05}] [expr {$high_x + 1.05}] [
 rect m6 [expr {$low_x - 3.39}] [expr {$low_y - 1.05}] [expr {$low_x + 1.05}] [expr {$high_y + 1.05}]
 rect m6 [expr {$high_x - 1.05}] [expr {$low_y - 1.05}] [expr {$high_x + 3.39}] [expr {$high_y + 1.05}]
 
+# Ground the block edges with TopMetal1 lines from ring to ring
+foreach shield_x $shields {
+    rect m6 [expr {$shield_x - 0.82}] $low_y [expr {$shield_x + 0.82}] $high_y
+}
+
 # Record every connection to the channel as net, x, y and layer of the drop
 set drops {}
 
@@ -268,6 +306,17 @@ for {set row 0} {$row < $size} {incr row} {
     rect m6 [expr {min($x - 0.82, $x0 - 1.05)}] [cy $row] [expr {max($x + 0.82, $x0 + 1.05)}] $patch_top
     stack $x $y 2 6
     set line_top($top) [expr {$y + 0.36}]
+}
+foreach offset $mixed_low_shields {
+    set x [expr {$x0 + $offset}]
+    rect m2 [expr {$x - 0.1}] [cy -1] [expr {$x + 0.1}] [expr {[cy [expr {$size - 1}]] + 1.0}]
+    stack $x [cy -1] 2 5
+}
+foreach offset $mixed_shields {
+    set x [expr {$x0 + $offset}]
+    set low [expr {[cy 0] - 4.0}]
+    rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {[cy [expr {$size - 1}]] + 1.0}]
+    lappend drops [list VSS $x $low m2]
 }
 dict for {name offset} $mixed_offset {
     set x [expr {$x0 + $offset}]
@@ -403,6 +452,19 @@ foreach net [concat {B9 BUSH BUSL} [lsort -dictionary [lmap d $devices {lindex $
         $bottom_nets {END T2 T3 T4 T5 T6 T7 T8 VDD}] {
     if {$net ni $channel_nets && ![dict exists $local_track $net]} { lappend channel_nets $net }
 }
+
+# Put a grounded track on each side of every section top in the channel
+set shielded {}
+set shield_count 0
+foreach net $channel_nets {
+    if {$net in {END T2 T3 T4 T5 T6 T7 T8}} {
+        if {![string match SHIELD* [lindex $shielded end]]} { lappend shielded SHIELD[incr shield_count] }
+        lappend shielded $net SHIELD[incr shield_count]
+    } else {
+        lappend shielded $net
+    }
+}
+set channel_nets $shielded
 set channel_top [expr {$low_y - 6.0}]
 set channel_bottom [expr {$channel_top - [llength $channel_nets] * $track_pitch}]
 set device_y [expr {$channel_bottom - 4.0 + $row_y}]
@@ -494,6 +556,21 @@ dict for {index span} $extent {
     set y [track_y $index]
     rect m3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
 }
+
+# Tie the channel shields to the VSS track with a Metal2 comb left of every drop
+set channel_left [tcl::mathfunc::min {*}[lmap {index span} $extent {lindex $span 0}]]
+set channel_right [tcl::mathfunc::max {*}[lmap {index span} $extent {lindex $span 1}]]
+set comb_x [expr {$channel_left - 1.5}]
+set lowest [track_y 0]
+foreach net [concat VSS [lsearch -all -inline $channel_nets SHIELD*]] {
+    set y [track_y [track_of $net]]
+    set right [expr {$net eq "VSS" ? $channel_left : $channel_right}]
+    rect m3 [expr {$comb_x - 0.25}] [expr {$y - 0.15}] [expr {$right + 0.25}] [expr {$y + 0.15}]
+    via 2 $comb_x $y x
+    set lowest [expr {min($lowest, $y)}]
+}
+rect m2 [expr {$comb_x - 0.1}] [expr {$lowest - 0.36}] [expr {$comb_x + 0.1}] [expr {[track_y 0] + 0.36}]
+
 dict for {net span} $local_extent {
     lassign $span a b
     set y [dict get $local_track $net]

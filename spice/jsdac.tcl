@@ -14,12 +14,6 @@ set drv_w9       4.0
 set drv_w_min    0.15
 set drv_length   0.5
 
-# Set the estimated wire loads (fF)
-set wire_top      8.0
-set wire_per_unit 0.3
-set wire_local    0.5
-set wire_bus      30.0
-
 proc top {section} {
     if {$section == 0} { return TOP }
     if {$section == 9} { return END }
@@ -30,10 +24,13 @@ proc num {value} {
     return [string trimright [string trimright [format %.4f $value] 0] .]
 }
 
-# Choose an even finger count that keeps fingers within the limit
+# Choose an even finger count that keeps fingers within the limit, or one finger where
+# the width is within the limit and half of it falls off the 10 nm grid (Sp1's NMOS)
 proc fingers {width limit} {
     set count 2
     while {$width / $count > $limit} { incr count 2 }
+    set finger [expr {$width / $count * 100}]
+    if {$count == 2 && $width <= $limit && abs($finger - round($finger)) > 1e-6} { return 1 }
     return $count
 }
 
@@ -53,10 +50,6 @@ proc mos {name drain gate source bulk type width length fingers} {
     set ps [expr {$source_strips * 2 * ($finger + 0.34)}]
     puts "$name $drain $gate $source $bulk sg13_lv_$type w=[num $width]u l=[num $length]u ng=$fingers\
 as=[num $as]p ad=[num $ad]p ps=[num $ps]u pd=[num $pd]u"
-}
-
-proc wire {net femto} {
-    puts "Cw_$net $net VSS [num $femto]f"
 }
 
 # Write the header
@@ -123,10 +116,8 @@ puts "* l=0.3u lowers Vthn from 0.55 V to 0.41 V at ss_cold. The PMOS is twice a
 puts "* because it limits the pair below VCM."
 puts "* Every Sp keeps R times its join capacitance near 5 ns. Sizing each join alone by"
 puts "* the half period would allow 3 to 5 times less width above Sp5."
-puts "* The PDK has no n-well diode model. Each well's junction to the substrate is a"
-puts "* capacitor at the density of the kit's n+ to substrate diode (0.94 fF/um^2), which"
-puts "* overstates it, and its leakage is not simulated. The diode model itself, placed"
-puts "* here, slowed the whole-converter transient more than a hundred times."
+puts "* The wells' capacitance to the substrate, like every wire's, comes from the drawn"
+puts "* array (layout/jsdac.tcl) through extraction; this netlist carries none."
 for {set m 1} {$m < 10} {incr m} {
     set scale [expr {1 << ($m - 1)}]
     set group [top [expr {$m - 1}]]
@@ -140,11 +131,6 @@ for {set m 1} {$m < 10} {incr m} {
     mos XSN$m $group SP$m M$m VSS nmos $wn $sp_length $fingers_n
     mos XSP$m $section SPB$m M$m $section pmos $wp $sp_length $fingers_p
 
-    # Size the well: 0.31 um beyond the active area, 0.64 um of pitch per finger
-    set well_width [expr {$wp / $fingers_p + 0.62}]
-    set well_length [expr {$fingers_p * ($sp_length + 0.34) + 0.34 + 0.62}]
-    set well_cap [expr {0.937 * $well_length * $well_width + 0.0364 * ($well_length + $well_width)}]
-    puts "Cw_W$m $section VSS [num $well_cap]f"
 }
 
 # Write the section switches
@@ -176,11 +162,6 @@ foreach {section nmos_w nmos_l pmos_w pmos_l} {
     mos XQN$section VCM SND Q$section VSS nmos $nmos_w $nmos_l $fingers_n
     mos XQP$section $node SNDB Q$section $node pmos $pmos_w $pmos_l $fingers_p
 
-    # Size the well as for Sp
-    set well_width [expr {$pmos_w / $fingers_p + 0.62}]
-    set well_length [expr {$fingers_p * ($pmos_l + 0.34) + 0.34 + 0.62}]
-    set well_cap [expr {0.937 * $well_length * $well_width + 0.0364 * ($well_length + $well_width)}]
-    puts "Cw_WQ$section $node VSS [num $well_cap]f"
 }
 
 # Write the bottom-plate drivers
@@ -197,27 +178,6 @@ for {set i 9} {$i >= 0} {incr i -1} {
     mos XDN$i B$i DN$i BUSL VSS nmos $width $drv_length 1
 }
 
-# Write the estimated wire loads
-puts ""
-puts "* Estimated wire loads: 3 um of strap per unit on each section top and bottom node,"
-puts "* 300 um for each bus along the array. TOP's 8 fF with its switch junctions and"
-puts "* overlaps makes about 10 fF."
-wire TOP $wire_top
-for {set section 1} {$section < 10} {incr section} {
-    wire [top $section] [expr {$wire_local + $wire_per_unit * (1 << $section)}]
-}
-for {set m 1} {$m < 10} {incr m} {
-    wire M$m [expr {$wire_local * (1 + ($m - 1) / 3.0)}]
-}
-for {set section 0} {$section < 9} {incr section} {
-    wire Q$section $wire_local
-}
-wire VCM $wire_bus
-for {set i 0} {$i < 10} {incr i} {
-    wire B$i [expr {$wire_local + $wire_per_unit * (1 << $i)}]
-}
-wire BUSH $wire_bus
-wire BUSL $wire_bus
 
 puts ""
 puts ".ends jsdac"

@@ -27,6 +27,9 @@ proc drawn_capacitance {netlist cell} {
             set inside 1
         } elseif {$inside && [string match .ends* $line]} {
             break
+        } elseif {$inside && [regexp {^x\S*\s+vss\s+vss\s+cap_cmim\s} $line]} {
+            # Skip the drawn array's dummy units, which have both plates on VSS
+            continue
         } elseif {$inside && [regexp {^x\S*\s.*\scap_cmim\s+(.*)$} $line -> parameters]} {
             if {![regexp {\mw\s*=\s*([0-9.e+-]+)u} $parameters -> width]
                 || ![regexp {\ml\s*=\s*([0-9.e+-]+)u} $parameters -> length]} {

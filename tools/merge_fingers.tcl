@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+# Finger merge of an extracted netlist
+
+# Magic extracts every finger of a kit transistor as a device of its own. Fingers in
+# parallel (same gate, bulk, model, length and other parameters, the same two diffusion
+# nets in either order) become one instance with ng set to their count and w, as, ad, ps
+# and pd summed, as the schematic writes them. Every other line is copied unchanged.
+
+namespace eval ::ophel::fingers {
+    namespace export merge
+}
+
+# Read a SPICE number with an engineering suffix.
+proc ::ophel::fingers::value {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumk]?)$} $text -> number suffix]
+            || ![string is double -strict $number]} {
+        error "cannot read the number $text"
+    }
+    set scale [dict get {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $suffix]]
+    return [expr {$number * $scale}]
+}
+
+# Merge the parallel fingers of every subcircuit in one netlist text.
+proc ::ophel::fingers::merge {text} {
+    set out {}
+    set groups [dict create]
+    set order {}
+    set fingers 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_(?:n|p)mos)\s+(.*)$} \
+                $line -> drain gate source bulk model rest]} {
+            set parameters [dict create]
+            foreach item $rest {
+                if {![regexp {^([a-zA-Z_]+)=(\S+)$} $item -> name number]} { error "cannot read $item in: $line" }
+                dict set parameters [string tolower $name] $number
+            }
+            foreach name {w l as ad ps pd} {
+                if {![dict exists $parameters $name]} { error "no $name in: $line" }
+            }
+            if {[dict exists $parameters ng] && [dict get $parameters ng] != 1} { error "already merged: $line" }
+            set others {}
+            dict for {name number} $parameters {
+                if {$name ni {w l as ad ps pd ng}} { lappend others $name=$number }
+            }
+            set ends [lsort [list $drain $source]]
+            set key [list {*}$ends $gate $bulk $model [value [dict get $parameters l]] [lsort $others]]
+            if {![dict exists $groups $key]} {
+                lappend order $key
+                dict set groups $key {w 0 as 0 ad 0 ps 0 pd 0 count 0}
+            }
+            # Keep each finger's areas with the diffusion net they sit on
+            set first_is_drain [expr {$drain eq [lindex $ends 0]}]
+            set group [dict get $groups $key]
+            dict set group w [expr {[dict get $group w] + [value [dict get $parameters w]]}]
+            dict set group ad [expr {[dict get $group ad] + [value [dict get $parameters [expr {$first_is_drain ? "ad" : "as"}]]]}]
+            dict set group as [expr {[dict get $group as] + [value [dict get $parameters [expr {$first_is_drain ? "as" : "ad"}]]]}]
+            dict set group pd [expr {[dict get $group pd] + [value [dict get $parameters [expr {$first_is_drain ? "pd" : "ps"}]]]}]
+            dict set group ps [expr {[dict get $group ps] + [value [dict get $parameters [expr {$first_is_drain ? "ps" : "pd"}]]]}]
+            dict incr group count
+            dict set groups $key $group
+            incr fingers
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set out [concat $out [devices $groups $order]]
+            set groups [dict create]
+            set order {}
+        }
+        lappend out $line
+    }
+    if {[llength $order]} { error "transistors outside a subcircuit" }
+    if {$fingers == 0} { error "no kit transistor found" }
+    return [join $out \n]
+}
+
+# Write one instance for each group of fingers.
+proc ::ophel::fingers::devices {groups order} {
+    set lines {}
+    set index 0
+    foreach key $order {
+        lassign $key first second gate bulk model length others
+        set group [dict get $groups $key]
+        lappend lines [string trimright [format "XF%d %s %s %s %s %s w=%.6gu l=%.6gu ng=%d as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu %s" \
+            [incr index] $first $gate $second $bulk $model [expr {[dict get $group w] * 1e6}] [expr {$length * 1e6}] \
+            [dict get $group count] [expr {[dict get $group as] * 1e12}] [expr {[dict get $group ad] * 1e12}] \
+            [expr {[dict get $group ps] * 1e6}] [expr {[dict get $group pd] * 1e6}] [join $others]]]
+    }
+    return $lines
+}
+
+package provide ophel::fingers 1.0
+
+# Run as a script: merge one file to standard output
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: merge_fingers.tcl NETLIST"
+        exit 2
+    }
+    if {[catch {
+        set channel [open [lindex $argv 0] r]
+        set text [read $channel]
+        close $channel
+        set merged [::ophel::fingers::merge $text]
+    } message]} {
+        puts stderr "merge_fingers: $message"
+        exit 1
+    }
+    puts "* Generated by tools/merge_fingers.tcl from [file tail [lindex $argv 0]]: parallel fingers merged"
+    puts $merged
+}

@@ -18,37 +18,45 @@ OPHEL is a 10-bit microwatt successive-approximation ADC, hard IP on IHP SG13G2 
 
 ## Results
 
-Figures are from the schematic with estimated wire loads unless marked otherwise. No figure comes from the model yet, and the only layout figures are the first drawn cut's area and TOP's extracted capacitance; no bench simulates the extracted array yet. Each names the run that made it: `convert` is `signoff sim signoff/ophel.toml convert --corner tt` (or the corner named), the others are the benches of the same name in `signoff/ophel.toml`, each run at the corner named with `signoff sim` before the last CI run, which runs them all with `signoff run`.
+Every bench that holds the array simulates the drawn array (layout/jsdac.tcl) through its extraction; the other blocks are schematics. A figure marked "extracted" comes from such a run, one marked "schematic" from a run made before the array was drawn into the benches, with estimated wire loads, and is repeated on the extracted array by the CI run. No figure comes from the model yet. Each names the run that made it: `convert` is `signoff sim signoff/ophel.toml convert --corner tt` (or the corner named), and the others are the benches of the same name in `signoff/ophel.toml` or `signoff/jsdac.toml`, each run at the corner named with `signoff sim` or `signoff run`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Code error, eight DC conversions, tt | 1 LSB (met) | 2 LSB | convert, tt | schematic |
-| Codes at 200 kS/s, tt (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 104, 259, 420, 564, 767, 943 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | schematic |
-| Codes at 20 kS/s, tt (0.02, 0.98 V) | 20, 1003 (ideal 20, 1003) | | convert, tt | schematic |
-| Code error, ss_cold / ff_hot | 1 / 1 LSB (met); ff_hot reads 21 and 1004 at 20 kS/s | 2 LSB | convert, ss_cold and ff_hot | schematic |
-| Power at 200 kS/s | 15.2 uW (6.62 analog, 8.55 logic) | 20 uW | convert, tt | schematic, logic from OpenSTA |
-| Power at 20 kS/s | 1.94 uW (1.05 analog, 0.89 logic) | 4 uW | convert, tt | schematic, logic from OpenSTA |
-| Reference charge over Ctot*VREF | 0.190 | 0.45 | convert, tt | schematic |
-| Ctot | 10.0 pF, 1024 units (the replica's 1024 more are not counted) | | convert post script | schematic |
+| Code error, eight DC conversions, tt | 1 LSB (met) | 2 LSB | convert, tt | extracted |
+| Codes at 200 kS/s, tt (0.1021, 0.2534, 0.4107, 0.5518, 0.7505, 0.9219 V) | 105, 259, 420, 564, 767, 943 (ideal 104, 259, 420, 565, 768, 944) | | convert, tt | extracted |
+| Codes at 20 kS/s, tt (0.02, 0.98 V) | 20, 1003 (ideal 20, 1003) | | convert, tt | extracted |
+| Code error, ss_cold | 1 LSB (met), the same codes as at tt | 2 LSB | convert, ss_cold | extracted |
+| Code error, ff_hot | 1 LSB (met): 105, 259, 420, 565, 767, 944, and 21 and 1004 at 20 kS/s | 2 LSB | convert, ff_hot | extracted |
+| Power at 200 kS/s | 15.4 uW (6.80 analog, 8.56 logic) | 20 uW | convert, tt | extracted, logic from OpenSTA |
+| Power at 20 kS/s | 1.96 uW (1.06 analog, 0.89 logic) | 4 uW | convert, tt | extracted, logic from OpenSTA |
+| Reference charge over Ctot*VREF | 0.239 | 0.45 | convert, tt | extracted |
+| Ctot | 10.0 pF, 1024 units (the replica's 1024 and the 132 dummy units of each array are not counted) | | convert post script | extracted netlist's units |
 | Comparator noise, 20 kS/s / 200 kS/s | 0.20 / 0.28 mV at tt, 0.29 / 0.34 mV at ff_hot | 0.4 mV | comparator_noise | schematic, .noise estimate |
 | Comparator offset sigma, 30 samples, 20 kS/s / 200 kS/s | 2.85 / 2.54 mV | 4 mV | comparator_offset, tt | schematic |
-| Sampling settle, full-scale step, 200 kS/s | 0.48 LSB at tt, 1.42 at ss_cold, 0.44 at ff_hot (not met) | 0.25 LSB | vcm | schematic |
-| Sampling settle, full-scale step, 20 kS/s | 0.01 LSB at tt, 0.01 at ss_cold, 0.249 at ff_hot | 0.25 LSB | vcm | schematic |
+| Sampling settle, full-scale step, 200 kS/s | 1.17 LSB at tt, 1.40 at ss_cold, 0.98 at ff_hot (not met) | 0.25 LSB | vcm, both arrays as load | extracted |
+| Sampling settle, full-scale step, 20 kS/s | 0.013 LSB at tt, 0.004 at ss_cold, 0.206 at ff_hot | 0.25 LSB | vcm, both arrays as load | extracted |
 | Input history, 98% after 2% (20 kS/s), 0.59 V after 0.41 V (200 kS/s) | 0 LSB at ss_cold and ff_hot | 1 LSB | history | schematic |
 | Full-scale step 50 ns after the sampling instant | 1 LSB at ss_cold, 0 at ff_hot | 2 LSB | history | schematic |
-| Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 3.98 LSB at ff_hot (not met; 15.1 before revision 3); the ss_cold transient stops at 78 us | 0.25 LSB | hold_drift | schematic |
+| Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 4.97 LSB at ff_hot (not met), 0.62 at tt (CI run of d4e3e33); at ss_cold no figure yet | 0.25 LSB | hold_drift | schematic |
 | Array decision error, forced codes, both arrays / LSB decision against the others | 1.08 / 0.448 LSB at tt, 0.81 / 0.315 at ss_cold, 1.22 / 0.463 at ff_hot | 2 / 0.5 LSB | code_widths (CI run of d4e3e33) | schematic |
-| Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt, ss_cold and ff_hot (not met) | 0 | transitions | schematic |
+| Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt, ss_cold and ff_hot (not met); on the first drawn cut 512.5 LSB read 511 at both rates | 0 | transitions | schematic; probe runs on the extracted first cut |
 | Ramp at a near-Nyquist slope, against the source | 38 LSB at tt, 45 at ss_cold (not met); within 1 LSB of the source 136 ns (tt) and 155 ns (ss_cold) earlier | 1 LSB | ramp | schematic |
-| Section switches' R*C spread, sections 0 to 8 | 0.76 ns at tt, 1.87 at ss_cold, 0.74 at ff_hot | 2 ns | dac_switches | schematic |
+| Section switches' R*C spread, sections 0 to 8 | 0.78 ns at tt, 1.97 at ss_cold, 0.79 at ff_hot | 2 ns | dac_sections (signoff/jsdac.toml) | extracted |
 | Send / Sinn resistance at VCM | 0.58 / 0.58 kOhm at tt, 1.33 / 1.33 at ss_cold | 2 kOhm | sampler_switches | schematic |
-| jsdac area, first drawn cut | 1.346e5 um^2 (466.8 x 288.3 um); TOP 7.65 fF | | layout/jsdac.tcl, signoff extract | extracted, not yet simulated |
+| jsdac DRC and LVS | no DRC error in the kit's deck, LVS match | | signoff run signoff/jsdac.toml | drawn array |
+| jsdac area | 1.382e5 um^2 | | signoff run signoff/jsdac.toml | drawn array |
+| Core area, estimate | about 2.9e5 um^2: the two drawn arrays (2.76e5), the logic's 3.6e3 um^2 of cells, and 1e4 um^2 allowed for the other analog blocks (262 um^2 of gate) and ctrlbuf's 71 kit cells, not drawn | | Yosys stat at typical Liberty, hand estimate | drawn arrays, estimate for the rest |
+| Coupling of TOP to T1 and of T1 to T2 (design review C1) | 0.24 / 0.24 fF (not met) | 0.08 fF | signoff extract | extracted |
+
+The drawn array, with its dummy ring, the switch row below it and the channel between them (`make plot`):
+
+![jsdac layout](doc/jsdac_layout.png)
 
 The first conversion after reset is not valid (it read 522 for 0.5 V at tt), so DRDY first rises after the second. Rows not met, and every part not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Using it
 
-You need the chip machine's tools on PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of `signoff/ophel.toml` against the specification's limits, and its last line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the chip machine's tools on PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), Magic and KLayout, Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of `signoff/ophel.toml` against the specification's limits, and its last line is the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the eight conversions at the typical corner (builds the logic and prints the codes):
 
@@ -58,7 +66,7 @@ Run the product tests:
 
     make test
 
-`bash .ci/run` does both builds, the tests and `signoff run` on every configuration in `signoff/`. `make layout` draws the array with Magic into build/layout/jsdac.gds; its configuration, layout/jsdac.toml, is not part of CI yet.
+`bash .ci/run` does both builds, the tests and `signoff run` on every configuration in `signoff/`. `make all` also draws the array with Magic into build/layout/jsdac.gds (`make layout`) and writes the netlist that every bench simulates for it, Magic's extraction with each transistor's parallel fingers merged (`make pex`, which runs `signoff extract`). `make rules GDS=build/layout/jsdac.gds` runs the project's own LU.b and wide-line spacing deck on the drawn array.
 
 ## Pins
 
@@ -96,11 +104,11 @@ Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and s
 | spice/ | one block a file: jsdac (typed out by jsdac.tcl), sampler, vcm, bias, preamp, latch, ctrlbuf, and ophel_core, which wires them with jsdac twice (the DAC and the replica) |
 | rtl/ | ophel_sar, its dual-edge register and clock gate, and the d_cosim wrapper |
 | benches/ | ngspice decks, and the logic testbenches in benches/logic |
-| tools/ | Tcl product code: wrdata reader, energy meter, code reader, logic power, the post scripts of the whole-converter benches, and kit_rules.drc, a KLayout deck of the project's own for LU.b and the wide-line spacing rules |
+| tools/ | Tcl product code: wrdata reader, energy meter, code reader, logic power, the post scripts of the whole-converter benches, merge_fingers.tcl (merges the extracted array's parallel fingers, `make pex`), and kit_rules.drc, a KLayout deck of the project's own for LU.b and the wide-line spacing rules |
 | flow/ | Yosys script for the logic's power netlist |
-| signoff/ | ophel.toml, the copied limits and the pending list |
+| signoff/ | ophel.toml (the converter), jsdac.toml (the drawn array alone: DRC, LVS, its section switches and the planted layout fault), the copied limits and the pending list |
 | tests/ | tcltest suites, cases/ (decks the tests run) and faults/ (planted patches) |
-| layout/ | jsdac.tcl, the Magic script that draws the array (`make layout`), and jsdac.toml, its sign-off configuration until it moves to signoff/ |
+| layout/ | jsdac.tcl, the Magic script that draws the array (`make layout`) |
 | doc/ | design review table, design notes, revision 3 of the sampling scheme and the layout plot |
 
 ## Testbenches
@@ -118,10 +126,11 @@ Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and s
 | metastable | comparator with both inputs at VCM, clocked with the convert deck's solver options: every period completes |
 | bias | tail current at both RATE levels |
 | preamp_sweep | up and down sweep of the preamplifier: gain and hysteresis of its cross-coupled load |
-| dac_switches | series-switch and driver resistance, off current of the open Sp2 and Sp9 and of the drivers, R*C spread of the section switches |
+| dac_switches | series-switch and driver resistance, off current of the open Sp2 and Sp9 and of the drivers |
+| dac_sections | R*C of each section top to VCM through its closed section switch, and their spread (signoff/jsdac.toml, on the drawn array alone) |
 | sampler_switches | input gate, Send and Sinn resistance, off current of Send |
 | vcm | VCM level, follower current, sampling settle after a full-scale step and the input gate's charge left on the floating bottoms |
 
 `make crossings` runs the block benches once at the crossing corners of benches/crossings.toml, outside CI, and `make mismatch` runs five mismatch samples of the whole converter at tt. Both are recorded in doc/design_notes.md when run.
 
-The product tests (`make test`) check the energy meter against three-bit conventional and junction-split switching sequences whose energies were worked out by hand from charge conservation (codes 000 and 101: 45/8, 33/8, 7/8 and 15/8 C*Vref^2), the code reader on records with known codes, truncated and garbled records, the post scripts of the whole-converter benches on records with known answers, the project's own LU.b and wide-line spacing deck on small layouts drawn for each case, and the SAR logic's reset in Icarus.
+The product tests (`make test`) check the energy meter against three-bit conventional and junction-split switching sequences whose energies were worked out by hand from charge conservation (codes 000 and 101: 45/8, 33/8, 7/8 and 15/8 C*Vref^2), the code reader on records with known codes, truncated and garbled records, the post scripts of the whole-converter benches on records with known answers, the project's own LU.b and wide-line spacing deck on small layouts drawn for each case, the finger merge on small netlists, and the SAR logic's reset in Icarus.

@@ -139,3 +139,83 @@ layout/jsdac.tcl draws jsdac from the kit's cap_cmim, sg13_lv_nmos and sg13_lv_p
 
 In the CI run of the revision-3 commit, with the supplies ramped, the code-widths deck met both rows at every corner: worst decision error 1.08, 0.81 and 1.22 LSB and LSB-decision step 0.448, 0.315 and 0.463 LSB at tt, ss_cold and ff_hot, against 2 and 0.5 LSB. The step row has little margin left. The hold-drift deck read 0.62 LSB at tt and again stopped at 78.0 us at ss_cold.
 
+## Drawn array in the converter
+
+The converter's benches now simulate the drawn array. `make pex` runs `signoff extract` on build/layout/jsdac.gds and tools/merge_fingers.tcl merges the parallel fingers of each transistor into one instance with ng set, as the schematic writes them; signoff/ophel.toml names that netlist as the array's extraction. The schematic spice/jsdac.spice carries no estimated wire or well capacitance any more.
+
+**Section tops coupled through the drawing.** The first drawn cut put a column of a different section top beside almost every column (END, T8, END, T7 and so on, for the centroids), and ran T2 to T8 and END on neighbouring tracks of the Metal3 channel and T2, T3 and T4 on Metal2 lines 0.57 um apart in the mixed column. The extraction found END coupled 161 fF to T8, 81 fF to T7 and 40 fF to T6 through the TopMetal1 straps, and T2, T3 and T4 coupled 20 to 44 fF to their neighbours. A top that couples to another section's top passes charge across the split while the two move with their own bottom plates, so the joined group decides on the wrong charge. With that netlist the convert deck at tt read 128 for 0.1021 V (ideal 104), decision 2 being the first wrong one, while the schematic read 104. The same netlist with every top-to-top capacitance moved to VSS read the schematic's residues within a few mV, which isolated the cause. The columns now form mirrored blocks (END inside, then T8, T7, T6, and the mixed and T5 columns at the edges), a grounded TopMetal1 line runs between two blocks in a widened gap, every section top in the channel has a grounded track on each side, and the mixed column has grounded Metal2 lines between the TOP, T1, T2, T3 and T4 lines. Couplings between section tops are now 1.5 fF or less, and a top's capacitance to the grounded lines only scales its swing, as TOP's parasitic does. The array grew to 1.382e5 um^2.
+
+**Extracted netlist twice as slow.** Magic writes every finger as a device of its own (352 transistors in one array against 56 instances in the schematic). The first 12 us of the convert deck took 12.5 minutes with that netlist against 5 minutes on the schematic, which would have doubled CI. With the fingers merged the same run took 6.3 minutes.
+
+**Open Sp2 current on the raw extraction.** With one instance a finger, dac_switches read 13.2 pA through the open Sp2 at tt (at most 6 pA), against 0.93 pA on the schematic and 1.26 pA on the merged netlist. The merged netlist holds the same devices and diffusion areas, so the difference lies in how the kit's model treats one-finger instances. The converter's rows use the merged netlist, and the raw figure is recorded here.
+
+**TOP and T1 against design review C1.** With grounded lines beside them, TOP couples 0.24 fF to T1 and T1 0.24 fF to T2 (0.65 and 1.51 fF on the first cut), and TOP to B9 less than 0.01 fF. T1 and T2 both move at decision 0, so the review's 0.08 fF is not met. Where the remaining coupling is drawn has not been traced. SP1 couples 0.20 fF to TOP, which the replica, drawn alike and on the same SP1 line, matches.
+
+## Sampling settle at 200 kS/s
+
+**The vcm bench now carries both arrays.** benches/vcm.sp drives two extracted jsdac instances, the DAC and the replica, wired as in ophel_core, with the preamp on TOP and TOPR. Every L_SP line falls with L_SND, and L_UP and L_DN follow L_LNK, so the section switches, Sp1..Sp9 and the drivers load VCM and the input as in a conversion (design review V5). The sampled charge is read on END against the bottoms weighted by their units, as L_SND starts to fall: on the SND edge itself the smaller SP buffers have already kicked the tops and the bottoms. At 200 kS/s the previous sampling instant lies 12.5 clock periods before the sampling phase, as in a conversion. The supplies ramp from zero, and the logic lines carry 100 fF of wire and the supply 100 pF of decoupling, because without them the deck stopped with "timestep too small" at ss_cold.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sampling_settle_fast, stand-in arrays | 0.25 LSB | 0.475 | 1.42 | 0.445 |
+| sampling_settle_fast, both arrays | 0.25 LSB | 1.17 | 1.40 | 0.976 |
+| sampling_settle_slow, both arrays | 0.25 LSB | 0.013 | 0.0035 | 0.206 |
+| vcm_level, both arrays | 20 mV | 17.2 | 13.5 | 16.6 |
+
+**Where the time goes.** At tt the residual is almost all in the input: 1.2 us into sampling the VIN pin is 1.13 mV short of its source, END follows ENDR within 0.02 mV, and the bottoms lag BUSH by about 0.1 mV more. The step decays with 173 ns, not the 120 ns of the 10 kOhm source on 10 pF. The source charges the 2 pF pin, the array and about 2.3 pF of extracted wiring on the bottom nets, which alone gives about 140 ns. While sampling, the follower moves VCM by about 1.8 mV per uA of array current (20 mV above its final level at 11 uA, 2 mV at 1.1 uA), which adds about 18 ns, and the drivers, the input gate and the switches add the rest. No change to the follower alone can bring the step within 0.25 LSB in 3.5 clock periods, because the source's own share needs about 8 time constants of 140 ns, 1.1 us at tt and more with worst-case capacitors.
+
+**Attempt 1, wider sampling legs.** The RATE=1 legs XNF and XPF were doubled (72 um and 180 um) with their switches (4 um). The sampling current rose from 6.6 to 11.5 uA at ss_cold, and sampling_settle_fast fell from 1.40 to 1.10 LSB there. The follower's average over a conversion rises by about 1.5 uA at tt, about 1.8 uW. It was not taken alone, because it misses by a factor of four.
+
+**Attempt 2, sampling on the falling edge of cycle 3.** The sampling instant (L_SMP, L_SND and every L_SP) moves from fall 2 to fall 3, so the sampling phase lasts 4.5 clock periods (1.41 us) within the 16-cycle conversion at 3.2 MHz. The drivers and bus link still release at rise 4, half a period after the instant, as Send did in revision 2. A 17-cycle conversion at 3.4 MHz would give 1.32 us instead and was not simulated, because the 1.41 us window already misses at ss_cold. With the present follower sampling_settle_fast read 0.317 LSB at ss_cold. The follower's average current rises by about 0.5 uA at tt (0.6 uW), because its legs are on for 4.5 periods instead of 3.5.
+
+**Attempt 3, both.** Sampling at fall 3 with the doubled legs read 0.214 LSB at ss_cold and 0.141 at tt, but 0.269 at ff_hot. At ff_hot the step itself has settled to about 0.06 LSB. The rest is static: the 20 kS/s row, whose step has long settled, reads 0.206 LSB there with either follower and either window, and both residuals have the same sign. That fits about 20 nA drawn from the input through the 10 kOhm source at 105 C, most likely Sgnd's off current with BUSL near 1.0 V (16.8 nA in the hold-drift runs), which is not proven here. The follower averages 4.14 uA over a conversion at tt against 2.08 uA, so power_fast would rise by about 2.5 uW to about 17.7 uW (not yet confirmed by the convert bench). It was not taken: it meets at tt and ss_cold but misses at ff_hot by 0.02 LSB.
+
+**A reservoir on VCM was not tried.** During sampling the follower carries the array's charge, about 8 pC for a full-scale step, and at the end of the window the array current changes with the 170 ns time constant of the source. A reservoir large enough to hold VCM still against that charge would be several times the array's 10 pF, and one small enough to fit would only move the follower's recovery into the window.
+
+**VCM idle level with the real load.** With both arrays, VCM drops when the section switches open, because their NMOS gate charge reaches VCM. In the first run of the new load at ss_cold, 0.7 to 1.6 us after that edge, VCM was still 104 mV low at 200 kS/s and 246 mV low at 20 kS/s (11 and 3 mV with the stand-ins). After the 12.5 clock periods of a conversion at 200 kS/s it is back within 10 to 18 mV. At 20 kS/s the bench still starts sampling 2.7 us after the edge and now also after the supply ramp, so the RATE=0 idle level and vcm_current_slow_ua hold that recovery and are printed only.
+
+## Hold drift on the drawn array
+
+**Hold-drift stop at ss_cold.** The stop comes in the second, shortened run of the deck. It can be reproduced with the first instance alone and only that run, on the schematic and on the extracted array alike, at 78.0327 us. That is 1.5 ns into the rise of L_SP9 and L_DN1, while both lines are still at 0.32 V, below the switching point of their buffers. No node leaves the rails, and the supply current changes by only 3 uA. itl4 = 100, as in the convert deck, stops at the same point. The lines were bare buffer gates behind 1 kOhm. With 100 fF of routing load on every forced line (a 0.1 ns time constant, so the 5 ns edges are unchanged), the same instance runs to its end, and the deck now carries that load. On the extracted array the whole deck is much slower than on the schematic. At ss_cold its first, full-length run had not finished after 61 minutes of CPU time and was stopped, so a complete ss_cold figure still needs more time than the 75-minute budget or a split of the six codes over two decks.
+
+**Where the hold drift comes from at ff_hot.** On the unchanged schematic the deck reads 4.97 LSB (code 1003), with 4.36 to 4.66 LSB at codes 501, 522 and 544, 2.35 at 64 and 1.43 at 20. Every figure is negative, so the DAC's tops lose charge against the replica's. The cause is the sampling edge. Within 30 ns the switch charge lifts the DAC's tops by 0.27 to 0.33 V, to 0.93 to 1.05 V, while the replica's tops rise by only 18 to 100 mV. The DAC's bottoms float with its tops once the input gate opens, so the whole array moves, and it stays there for the two periods up to fall 4. The charge on the tops is not changed by this, but their leakage is. A DC analysis of every extracted switch, at the node voltages of the transient (code 501, half a period after the sampling instant), gives these currents into all tops and series-switch middle nodes of one array:
+
+| Devices | Mechanism | DAC | Replica |
+|---|---|---|---|
+| Sp NMOS, gate at VSS | gate tunnelling from drain and source | -1439 pA | -643 pA |
+| Sp PMOS, gate at VDD | gate tunnelling into the well (the top) | +377 pA | +712 pA |
+| Section-switch PMOS | middle node's charge through the source junction | +104 pA | +822 pA |
+| Section-switch PMOS | gate tunnelling | +56 pA | +103 pA |
+| Sp NMOS | junction leakage and GIDL into the substrate | -81 pA | -66 pA |
+| Preamplifier input PMOS (TOP only) | gate tunnelling | -8 pA | -1 pA |
+
+Junction leakage and GIDL are minor. At the later strobes of mid-scale codes the section-switch PMOS dominates the difference (150 to 250 pA less into the DAC's joined group at decisions 5 to 9). At decision 0, TOP holds only about 27 fF. The preamplifier's input gate current (7 pA more out of TOP than out of TOPR while TOP sits high) and the section-0 PMOS then account for the -4 to -5 LSB at codes 501 to 1003.
+
+**Array changes tried against the hold drift.** Each change was made in a scratch copy of the schematic and run in a reduced deck with codes 522 and 1003, the two worst, with a(k) fixed at the full deck's ff_hot values. The unchanged schematic reads 4.66 and 4.97 LSB at ff_hot in the full deck, and 0.80 and 0.95 LSB at tt in the reduced one.
+
+| Change | ff_hot (522, 1003) | tt (522, 1003) | Sp1 / Sp9 resistance at ss_cold | Section R*C spread | Kept |
+|---|---|---|---|---|---|
+| None | 4.66, 4.97 LSB | 0.80, 0.95 LSB | 120 kOhm / 0.34 kOhm | 1.87 ns | |
+| Sp PMOS at the width of its NMOS | 1.66, 3.60 LSB | 0.51, 0.67 LSB | 151 kOhm / 0.59 kOhm | 1.87 ns | best, still misses |
+| Sp PMOS wells on VDD | 3.69, 18.0 LSB | not run | 461 kOhm / 2.16 kOhm | 1.87 ns | no |
+| Sp PMOS at 0.75 of its width | 3.19, 4.51 LSB | not run | 131 kOhm / 0.43 kOhm | 1.87 ns | no |
+
+The half-width PMOS cuts the positive charge that the sampling edge puts on the tops and the PMOS gate current. Code 522 improves about three times, but code 1003 turns positive from decision 2 on (+1.4 to +3.0 LSB), and decision 0 keeps -3.6 LSB from the preamplifier and the section-0 switch. The wells on VDD take the PMOS gate current off the tops but leave code 1003 at +13 to +18 LSB and Sp1 near its 500 kOhm limit. None of the three meets 0.25 LSB. The row needs the sampling edge to leave the DAC's tops where the replica's are, which the array's sizing alone does not do.
+
+**One array's Sp 5% wider (design review N4).** With every Sp NMOS and PMOS of the replica 5% wider, the deck reads 5.11 LSB at ff_hot against 4.97 LSB with equal arrays (2.32, 4.71, 4.48, 4.65, 1.41 and 5.11 LSB at codes 64, 544, 501, 522, 20 and 1003). The raw drift of TOP - TOPR moves by less than 7 uV at every code and decision, under 0.01 LSB. The 0.14 LSB comes from the attenuation fit (a(0) is 0.399 instead of 0.409), not from the drift. Within the kit's models a 5% mismatch of Sp between the arrays therefore does not show in the hold drift.
+
+## Codes at the major transitions
+
+These runs were made on the first drawn cut, before the section tops were shielded from each other, with probe copies of the transitions deck at tt.
+
+**Codes one low at the major transitions are not a rate effect.** On the extracted array at tt, an input 0.5 LSB above mid-scale reads 511 at 20 kS/s as well as at 200 kS/s. TOP - TOPR is +3.4 and +2.9 mV at decision 0, where about -0.2 mV is due. The 20 kS/s codes of the convert deck only test decisions 7 and 9, where the offset is small. The comparator follows the sign of TOP - TOPR at every decision (the preamplifier's output over TOP - TOPR is a steady 5.2 at 200 kS/s and 4.1 at 20 kS/s), and the tops are within 0.01 mV of each other before the instant. With a 10 Ohm, 200 pF source at 20 kS/s the code stayed at 511, so the input's settle is not the cause either.
+
+**Coupling of the drawn array (design review C1).** After the instant the DAC's floating bottoms sit about 148 mV above the input, kicked mainly by the SNDB edge, and its sections outside the group follow them and later the decided bits, while the replica's do not. Coupling from TOP and T1 to T1, M1 and END (0.42 to 0.65 fF on the first cut) gives +3 mV at decision 0 and a decision-1 error that changes by 8 mV with bit 9. With the coupling between different sections' tops moved to ground in the netlist, this part goes.
+
+**Offset at the sampling edge.** With all coupling of the top network moved to ground, decisions 0 and 1 still read 0.4 to 0.8 mV high (1 to 2 LSB). When SND and SNDB switch, the DAC's bottoms reach ground only through the drivers, the input gate and the source, while the replica's sit on VSS. The switch charge and the VCM dip (about 70 mV) therefore leave different charges on the two arrays' tops.
+
+**Attempts on the offset.** Both ran on the extracted first cut with the coupling of the top network moved to ground. In the first, the replica's bottom bus went to a node with 2 pF of cap_cmim and 10 kOhm of rppd to VSS, a copy of the input network: 512.5, 256.5 and 768.5 LSB read 512, 256 and 768 at tt, but the bus recovered too slowly after each Sp edge and decision 9 read 2.1 mV high where 0.3 mV was due. In the second, an NMOS on REF also holds that bus on VSS while the references are connected: every residue came within 0.3 mV of its ideal value at tt and the codes were right, and at ss_cold 768.5 LSB after a 0.5 V step read 767, which the 200 kS/s settle may explain. It costs about 1,200 um^2 of MIM per converter and no static current, but it copies the bench's source, so a different source impedance leaves part of the offset. It changes what the replica is, so it waits for a review of the plan before it is built, and it has not been run on the shielded array, through the transitions deck or at ff_hot.
+
+## CI time with the drawn array
+
+The landing CI run of revision 3 (8f1942d) took 3844 s, 64 minutes, against the 30-minute aim; the whole-converter decks and code_widths, which hold two arrays each, take most of it. With the drawn array in every bench that holds it, each of those runs takes about a quarter longer than on the schematic, even with the fingers merged (6.3 against 5.0 minutes for the first 12 us of convert at tt), so code_widths and hold_drift now have 100 minutes a corner. `.ci/run` prints the wall time of each stage.
