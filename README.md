@@ -34,13 +34,13 @@ Every bench that holds the array simulates the drawn array (layout/jsdac.tcl) th
 | Comparator noise, 20 kS/s / 200 kS/s | 0.20 / 0.28 mV at tt, 0.29 / 0.34 mV at ff_hot | 0.4 mV | comparator_noise | schematic, .noise estimate |
 | Comparator offset sigma, 30 samples, 20 kS/s / 200 kS/s | 2.85 / 2.54 mV | 4 mV | comparator_offset, tt | schematic |
 | Sampling settle, full-scale step, 200 kS/s | 1.17 LSB at tt, 1.40 at ss_cold, 0.98 at ff_hot (not met) | 0.25 LSB | vcm, both arrays as load | extracted |
-| Sampling settle, full-scale step, 20 kS/s | 0.013 LSB at tt, 0.004 at ss_cold, 0.206 at ff_hot | 0.25 LSB | vcm, both arrays as load | extracted |
-| Input history, 98% after 2% (20 kS/s), 0.59 V after 0.41 V (200 kS/s) | 0 LSB at ss_cold and ff_hot | 1 LSB | history | schematic |
-| Full-scale step 50 ns after the sampling instant | 1 LSB at ss_cold, 0 at ff_hot | 2 LSB | history | schematic |
-| Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 4.97 LSB at ff_hot (not met), 0.62 at tt (CI run of d4e3e33); at ss_cold no figure yet | 0.25 LSB | hold_drift | schematic |
-| Array decision error, forced codes, both arrays / LSB decision against the others | 1.08 / 0.448 LSB at tt, 0.81 / 0.315 at ss_cold, 1.22 / 0.463 at ff_hot | 2 / 0.5 LSB | code_widths (CI run of d4e3e33) | schematic |
-| Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt, ss_cold and ff_hot (not met); on the first drawn cut 512.5 LSB read 511 at both rates | 0 | transitions | schematic; probe runs on the extracted first cut |
-| Ramp at a near-Nyquist slope, against the source | 38 LSB at tt, 45 at ss_cold (not met); within 1 LSB of the source 136 ns (tt) and 155 ns (ss_cold) earlier | 1 LSB | ramp | schematic |
+| Sampling settle, full-scale step, 20 kS/s | 0.010 LSB at tt, 0.206 at ff_hot; at ss_cold the deck stops with "timestep too small" at 3.0 us on the merged extraction (0.004 LSB on the unmerged one) | 0.25 LSB | vcm, both arrays as load | extracted |
+| Input history, 98% after 2% (20 kS/s), 0.59 V after 0.41 V (200 kS/s) | 0 LSB at tt, ss_cold and ff_hot | 1 LSB | history (CI run of bbdf716) | extracted |
+| Full-scale step 50 ns after the sampling instant | 0 LSB at tt, 1 at ss_cold, 0 at ff_hot | 2 LSB | history (CI run of bbdf716) | extracted |
+| Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 0.57 LSB at tt and 0.31 at ss_cold (not met) on the drawn array (CI run of bbdf716); 4.97 LSB at ff_hot on the schematic without wire loads | 0.25 LSB | hold_drift | extracted; ff_hot schematic |
+| Array decision error, forced codes, both arrays / LSB decision against the others | 2.96 / 0.79 LSB at tt, 2.67 / 0.75 at ss_cold, 3.66 / 0.94 at ff_hot (not met; 1.08 / 0.448, 0.81 / 0.315 and 1.22 / 0.463 on the schematic in the CI run of d4e3e33) | 2 / 0.5 LSB | code_widths (CI run of bbdf716) | extracted |
+| Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt, ss_cold and ff_hot (not met); on the first drawn cut 512.5 LSB read 511 at both rates | 0 | transitions (CI run of bbdf716); probe runs on the first drawn cut | extracted |
+| Ramp at a near-Nyquist slope, against the source | 41 LSB at tt, 49 at ss_cold (not met); within 1 and 2 LSB of the source a common delay earlier | 1 LSB | ramp (CI run of bbdf716) | extracted |
 | Section switches' R*C spread, sections 0 to 8 | 0.78 ns at tt, 1.97 at ss_cold, 0.79 at ff_hot | 2 ns | dac_sections (signoff/jsdac.toml) | extracted |
 | Send / Sinn resistance at VCM | 0.58 / 0.58 kOhm at tt, 1.33 / 1.33 at ss_cold | 2 kOhm | sampler_switches | schematic |
 | jsdac DRC and LVS | no DRC error in the kit's deck, LVS match | | signoff run signoff/jsdac.toml | drawn array |

@@ -219,3 +219,5 @@ These runs were made on the first drawn cut, before the section tops were shield
 ## CI time with the drawn array
 
 The landing CI run of revision 3 (8f1942d) took 3844 s, 64 minutes, against the 30-minute aim; the whole-converter decks and code_widths, which hold two arrays each, take most of it. With the drawn array in every bench that holds it, each of those runs takes about a quarter longer than on the schematic, even with the fingers merged (6.3 against 5.0 minutes for the first 12 us of convert at tt), so code_widths and hold_drift now have 100 minutes a corner. `.ci/run` prints the wall time of each stage.
+
+**First CI run on the drawn array.** `bash .ci/run` on a clean clone of bbdf716 took 60 min 51 s and failed on four rows that the drawn array misses and the pending list did not yet hold. The forced-code bench read a worst decision error of 2.96, 2.67 and 3.66 LSB and an LSB-decision step of 0.79, 0.75 and 0.94 LSB at tt, ss_cold and ff_hot (2 and 0.5 LSB allowed; 1.08 to 1.22 and 0.32 to 0.46 on the schematic), while convert, on the same netlist, read every code within 1 LSB at every corner. The cause is not traced yet; the tops' larger capacitance to the grounded shields changes the attenuation that the bench fits, and the sampling edge leaves the two arrays' tops at different levels (hold drift, above), which are the first suspects. The vcm deck with both arrays stopped with "timestep too small" at 3.0018 us at ss_cold (trouble at node vdd) on the merged extraction, where the unmerged extraction had run through. These rows now stand in signoff/pending with their figures. In the same run hold_drift read 0.57 LSB at tt and 0.31 at ss_cold, where it had stopped before.
