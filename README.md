@@ -129,7 +129,7 @@ Node Bi carries 2^i units: section 0 holds one unit on B0 and one on BUSH, and s
 | dac_switches | series-switch and driver resistance, off current of the open Sp2 and Sp9 and of the drivers |
 | dac_sections | R*C of each section top to VCM through its closed section switch, and their spread (signoff/jsdac.toml, on the drawn array alone) |
 | sampler_switches | input gate, Send and Sinn resistance, off current of Send |
-| vcm | VCM level, follower current, sampling settle after a full-scale step and the input gate's charge left on the floating bottoms |
+| vcm | VCM level, follower current and sampling settle after a full-scale step, with both drawn arrays and the preamplifier as load |
 
 `make crossings` runs the block benches once at the crossing corners of benches/crossings.toml, outside CI, and `make mismatch` runs five mismatch samples of the whole converter at tt. Both are recorded in doc/design_notes.md when run.
 
