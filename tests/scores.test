@@ -199,6 +199,22 @@ test scores-post-aperture-missing "an aperture pair whose stepped conversion has
         {0.25 0.95 257 1 step} {0.75 0.75 768} {0.75 0.05 766 0 step} {0.5 0.5 512}}]
 } -returnCodes error -match glob -result {*codes_post: scores: conversion 4 has no ready edge*}
 
+set level_record [record_text {{0.5 0.5 512 0} {0.2522 0.2522 255} {0.5024 0.5024 516} {0.5024 0.5024 514}
+    {0.2522 0.2522 258} {0.5 0.5 512}}]
+
+test scores-post-level "the post script scores each level against its input, the worst by magnitude" -body {
+    set output [post level "conversions 6\nlevel quarter 1 4\nlevel half 2 3" $level_record]
+    list [lsearch -inline -all -glob [split $output \n] "level *"] [figures $output]
+} -result {{{level quarter: conversion 1 (0.25220 V after 0.50000 V) code 255, ideal 258, error -3 LSB} {level quarter: conversion 4 (0.25220 V after 0.50240 V) code 258, ideal 258, error +0 LSB} {level half: conversion 2 (0.50240 V after 0.25220 V) code 516, ideal 514, error +2 LSB} {level half: conversion 3 (0.50240 V after 0.50240 V) code 514, ideal 514, error +0 LSB}} {{code_error_lsb = 3}}}
+
+test scores-post-level-order "the worst level error is found whichever group holds it" -body {
+    figures [post level_order "conversions 6\nlevel half 2 3\nlevel quarter 4" $level_record]
+} -result {{code_error_lsb = 2}}
+
+test scores-post-level-unflagged "a level plan that scores the conversion after reset fails" -body {
+    post level_reset "conversions 6\nlevel half 0 2" $level_record
+} -returnCodes error -match glob -result {*codes_post: scores: conversion 0 has no ready edge*}
+
 test scores-post-truncated "a record cut short of the plan fails" -body {
     post cut "conversions 4\nramp 0.50 1 2 3" [record_text {{0.5 0.5 512 0} {0.4003 0.6003 501} {0.6003 0.4003 523} {0.5 0.5 512}} 6]
 } -returnCodes error -match glob -result {codes_post: expected 4 conversions, read 3*}

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Paired-code and ramp bench figures
+# Paired-code, level and ramp bench figures
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require ophel::table
@@ -88,6 +88,19 @@ if {[catch {
                     $label $stepped $level $target [expr {($crossing - $time) * 1e9}] $first \
                     $held [lindex $conversions $held 1] $second $difference]
                 dict lappend errors aperture_error_lsb $difference
+            }
+            level {
+                foreach index $indices {
+                    lassign [::ophel::scores::ramp $conversions $index $vref] input code ideal error
+                    if {$index > 0} {
+                        set before [format "after %.5f V" [lindex $conversions $index-1 1]]
+                    } else {
+                        set before "after reset"
+                    }
+                    puts [format "level %s: conversion %d (%.5f V %s) code %d, ideal %d, error %+d LSB" \
+                        $label $index $input $before $code $ideal $error]
+                    dict lappend errors code_error_lsb $error
+                }
             }
             ramp {
                 foreach index $indices {

@@ -8,7 +8,7 @@ namespace eval ::ophel::scores {
     namespace export read_plan code transition history aperture excursion ramp common_delay largest
 
     # Kinds of scored group and how many conversions each takes (0: one or more).
-    variable arity {transition 2 history 2 aperture 2 ramp 0}
+    variable arity {transition 2 history 2 aperture 2 ramp 0 level 0}
 }
 
 # Read a plan written by a deck: a line 'conversions N' and one line per scored
