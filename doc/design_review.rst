@@ -8,8 +8,9 @@ its third revision (doc/revision3.md), which put a VCM switch on every section
 top (V). Each finding below was
 shown with a worked failing case. The table gives the case, its severity (S
 serious, M minor), the fix taken into the design and the bench or run that
-covers it. Rows whose bench is not built yet, or whose figure is not met yet,
-stand in ``signoff/pending``.
+covers it. Row W1 is a fault that the converter's runs found after the array
+was drawn, entered here with its fix. Rows whose bench is not built yet, or
+whose figure is not met yet, stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,12 +103,20 @@ stand in ``signoff/pending``.
        at decision 0 shifts the quarter-scale thresholds: 0.3 fF gives 2 LSB.
      - S
      - The layout must shield the tops and wiring of sections 0 and 1 and keep
-       their stray coupling under 0.08 fF. The drawn array puts grounded lines
-       beside TOP's and T1's lines and between every two section tops in the
-       columns and the channel. TOP couples 0.24 fF to T1 and T1 0.24 fF to
-       T2 (not met, pending as stray_coupling_C1).
-     - ``transitions`` on the extracted array at every corner (inputs 0.5 LSB
-       either side of 1/4, 1/2 and 3/4 of full scale).
+       their stray coupling under 0.08 fF. In the drawn array TOP and T1
+       together couple 0.044 fF to every later top, and every unit has the
+       same stray to its own bottom. TOP couples 0.19 fF to T1, whose bottoms
+       move only after decision 0, at the edge where T1 joins.
+     - ``thresholds`` in signoff/jsdac.toml (threshold_error: every threshold
+       from the extracted capacitance, later tops floating); ``transitions``
+       and ``windows`` on the extracted array at every corner.
+   * - W1
+     - DC inputs just above 1/2 and 1/4 of full scale read 3 LSB low: uneven
+       top strays, later tops coupled to the group, and a 0.11 V lift of the
+       DAC's floating bottoms at the sampling edge.
+     - S
+     - Even unit surroundings and shields; Sp5..Sp9 sized by time.
+     - ``windows``; ``thresholds``.
    * - C2
      - With Send open and Sp still closed for T/2, a moving input shifts charge
        through TOP's parasitic into section 0: about 22 mV at decision 0 for a

@@ -137,26 +137,27 @@ for {set column 0} {$column < $size} {incr column} {
     }
 }
 
-# Mixed column: sections 0..4, innermost row pairs to the smallest sections
+# Mixed column: sections 0..4 in pairs of adjacent rows
+# A pair drops to its line from the gap between its two rows, so every unit has its own
+# top over its plate edge on that gap and a bare edge on the other side. A grounded bar
+# lies between every two pairs, so pairs of one section may sit side by side. TOP and T1
+# take the bottom pairs, next to their switches. T2 takes the two pairs at the centre and
+# T3 the four around them, each section one block about the centre. T4 takes the rest,
+# which leaves its centroid 3.5 rows (22 um) up the column.
 set mixed_column [lsearch -exact [lmap c [lsort -integer [array names column_top]] {set column_top($c)}] MIX]
-set unit_top($mixed_column,[expr {$size - 1}]) TOP
-set unit_top($mixed_column,0) TOP
-foreach {bottom order} {B9 {T1 T2 T3 T3 T4 T4 T4 T4} B8 {T2 T3 T4 T4} B7 {T3 T4} B6 {T4}} {
-    set pairs {}
-    for {set k 1} {$k <= $size / 2} {incr k} {
-        if {$row_bottom([expr {$size / 2 - $k}]) eq $bottom} { lappend pairs $k }
-    }
-    foreach k $pairs top $order {
-        set unit_top($mixed_column,[expr {$size / 2 - $k}]) $top
-        set unit_top($mixed_column,[expr {$size / 2 - 1 + $k}]) $top
+set mixed_pairs [dict create TOP 0 T1 2 T2 {14 16} T3 {10 12 18 20} T4 {}]
+for {set low 0} {$low < $size} {incr low 2} {
+    if {$low ni [concat {*}[dict values $mixed_pairs]]} { dict lappend mixed_pairs T4 $low }
+}
+dict for {top lows} $mixed_pairs {
+    foreach low $lows {
+        set unit_top($mixed_column,$low) $top
+        set unit_top($mixed_column,[expr {$low + 1}]) $top
     }
 }
 
-# Sections 0 and 1 to the bottom rows, next to their switches
-# TOP and T1 then leave the column within four rows. The T4 units they displace go to
-# rows 15, 16 and 31, which moves T4's centroid 3.5 rows (22 um) up the column.
-foreach {row top bottom} {1 TOP B0 2 T1 B9 3 T1 B9 15 T4 B8 16 T4 B9 31 T4 B9} {
-    set unit_top($mixed_column,$row) $top
+# Bottoms that the mixed column's rows do not give
+foreach {row bottom} {1 B0 2 B9 26 B8 31 B9} {
     set unit_bottom($mixed_column,$row) $bottom
 }
 
@@ -180,36 +181,43 @@ box values 0 0 0 0
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 2.5 l 2.5]
 load jsdac
 
-# Widen the pitch at every block edge for a grounded TopMetal1 line between the two tops.
-# The mixed column's lines and patches reach 3.6 um right of its centre, so its edge is wider.
+# Widen the pitch at every block edge for a grounded TopMetal1 line between the two tops,
+# and leave a lane left of the mixed column for its Metal2 lines. The lane keeps the
+# outermost line's TopMetal1 pad 1.64 um from the dummy ring.
 set edge_gap 2.4
-set mixed_gap 4.8
+set mixed_lane 9.5
 array set column_x {}
 set x [expr {-1 * $pitch_x}]
 set shields {}
 for {set column -1} {$column <= $size} {incr column} {
     set x [expr {$x + $pitch_x}]
+    if {$column == $mixed_column} { set x [expr {$x + $mixed_lane}] }
     set column_x($column) $x
     if {$column >= 0 && $column < $size - 1 && $column_top($column) ne $column_top([expr {$column + 1}])} {
-        set gap [expr {$column == $mixed_column || $column + 1 == $mixed_column ? $mixed_gap : $edge_gap}]
-        set left [expr {$x + ($column == $mixed_column ? 3.57 : 1.05)}]
-        set x [expr {$x + $gap}]
+        set left [expr {$x + 1.05}]
+        set x [expr {$x + $edge_gap}]
         lappend shields [expr {($left + $x + $pitch_x - 1.05) / 2.0}]
     }
 }
 proc cx {column} { return $::column_x($column) }
 proc cy {row} { return [expr {($row + 1) * $::pitch_y}] }
 
-# Offsets of the mixed column's vertical Metal2 lines
-# TOP and T1 keep a wide space to every other line, and T2, T3 and T4 have grounded
-# lines between them.
-set mixed_offset [dict create TOP -1.47 T1 -0.6 T2 0.35 T3 1.55 T4 2.75]
-set mixed_shields {0.95 2.15}
+# Pull the two units of every mixed pair towards their gap, which leaves room for a
+# grounded TopMetal1 bar between two pairs. The tops of two pairs would otherwise face each
+# other 4.1 um apart, 77 aF over the cells' own TopMetal1, and any coupling between
+# sections 0 to 3 and a later top moves the early decisions. The arm over the gap keeps
+# the 0.6 um to the MIM plates that MIM.e asks, which limits the pull to 0.43 um.
+set pair_squeeze 0.43
+proc unit_y {column row} {
+    set y [cy $row]
+    if {$column != $::mixed_column} { return $y }
+    return [expr {$row % 2 == 0 ? $y + $::pair_squeeze : $y - $::pair_squeeze}]
+}
 
-# TOP and T1 lines get grounded neighbours too, tied down into the dummy row's plate
-set mixed_low_shields {-1.035 -0.125}
-set gap_y 2.76
-set drop_y 2.65
+# Mixed column's Metal2 lines in its lane, as offsets from the column
+# Every top line has grounded neighbours. TOP is nearest, so it passes only its own plates,
+# and keeps 1 um to its neighbours because its wiring divides the decision-0 signal.
+set mixed_lines {VSS -2.9 TOP -4.1 VSS -5.3 T1 -6.1 VSS -6.9 T4 -7.7 VSS -8.5 T2 -9.3 VSS -10.1 T3 -10.9}
 
 # Local tracks of sections 0 and 1 on Metal3
 # TOP and the switch midpoints run between the dummy row and row 0, and T1 runs below
@@ -225,11 +233,8 @@ proc local_reach {net x} {
     }
 }
 set bottom_via_x -2.2
-
-# The mixed column takes its bottom vias at the right of each plate, so that no bottom
-# track crosses the TOP and T1 lines.
 proc bottom_via {column} {
-    return [expr {[cx $column] + ($column == $::mixed_column ? 1.6 : $::bottom_via_x)}]
+    return [expr {[cx $column] + $::bottom_via_x}]
 }
 
 # Draw the units
@@ -237,13 +242,14 @@ puts "jsdac layout: drawing [expr {($size + 2) * ($size + 2)}] units"
 for {set column -1} {$column <= $size} {incr column} {
     for {set row -1} {$row <= $size} {incr row} {
         set x [cx $column]
-        set y [cy $row]
+        set y [expr {$row >= 0 && $row < $size ? [unit_y $column $row] : [cy $row]}]
         place $unit $x $y
         rect m5 [expr {$x - 2.4}] [expr {$y - 1.85}] [expr {$x + 1.85}] [expr {$y + 1.85}]
     }
 }
 
 # Tie the dummy ring to its TopMetal1 ring
+set gap_y 2.76
 set low_x [cx -1]
 set high_x [cx $size]
 set low_y [cy -1]
@@ -264,6 +270,17 @@ rect m6 [expr {$low_x - 1.05}] [expr {$high_y - 1.05}] [expr {$high_x + 1.05}] [
 rect m6 [expr {$low_x - 3.39}] [expr {$low_y - 1.05}] [expr {$low_x + 1.05}] [expr {$high_y + 1.05}]
 rect m6 [expr {$high_x - 1.05}] [expr {$low_y - 1.05}] [expr {$high_x + 3.39}] [expr {$high_y + 1.05}]
 
+# Ground the gap between rows 0 and 1 with a Metal5 strip, tied to the right dummy column
+# BUSH and B0 have the tracks on either side of that gap. Without the strip every column
+# strap reaches them through it, 28 aF to each, which sections 5 to 9 see as part of a unit
+# on two nodes where they hold none. The strip starts at the next column's plates to stay
+# off TOP's pair, and keeps 0.5 um to the plates: closer, it also takes the row 0 and row 1
+# units' own fringe, and the thresholds come out no better.
+set strip_low [expr {[cy 0] + 1.85 + 0.5}]
+set strip_high [expr {[cy 1] - 1.85 - 0.5}]
+rect m5 [expr {[cx [expr {$mixed_column + 1}]] - 2.4}] $strip_low $high_x $strip_high
+rect m5 [expr {$high_x - 2.4}] [expr {[cy 0] + 1.85}] [expr {$high_x + 3.1}] [expr {[cy 1] - 1.85}]
+
 # Ground the block edges with TopMetal1 lines from ring to ring
 foreach shield_x $shields {
     rect m6 [expr {$shield_x - 0.82}] $low_y [expr {$shield_x + 0.82}] $high_y
@@ -278,57 +295,84 @@ stack $dummy_tie_x [expr {$low_y - $gap_y}] 2 5
 lappend drops [list VSS $dummy_tie_x [expr {$low_y - $gap_y}] m2]
 
 # Column straps on TopMetal1, dropped to Metal2 below the first row
-# The drop sits 2.65 um from the row so that its TopMetal1 pad keeps 1.64 um to the ring.
+# The strap ends 1.64 um short of the ring at both ends, so the first and last rows see it
+# beyond their plates as the others do. Its TopVia1 sits as low as the TopMetal1 enclosure
+# allows, and the stack steps down from there to keep its Metal5 and Metal4 off the row.
 for {set column 0} {$column < $size} {incr column} {
     set x [cx $column]
     if {$column == $mixed_column} continue
-    rect m6 [expr {$x - 1.05}] [expr {[cy 0] - $drop_y - 0.82}] [expr {$x + 1.05}] [expr {[cy [expr {$size - 1}]] + 1.05}]
-    stack $x [expr {[cy 0] - $drop_y}] 2 6
-    lappend drops [list $column_top($column) $x [expr {[cy 0] - $drop_y}] m2]
+    set low [expr {[cy -1] + 1.05 + 1.64}]
+    rect m6 [expr {$x - 1.05}] $low [expr {$x + 1.05}] [expr {[cy $size] - 1.05 - 1.64}]
+    set y [expr {$low + 0.63}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    set y_stack [expr {[cy -1] + 1.85 + 0.24 + 0.36}]
+    rect m5 [expr {$x - 0.1}] [expr {$y_stack - 0.36}] [expr {$x + 0.1}] $y
+    stack $x $y_stack 2 5
+    lappend drops [list $column_top($column) $x $y_stack m2]
 }
 
-# Mixed column: each unit dropped beside its row to its own Metal2 line
+# Mixed column: one TopMetal1 patch over each pair, a strap's width, from the lower cell's
+# top plate to the upper one's, and an arm from the pair's gap to a drop onto its line
 set x0 [cx $mixed_column]
-# TOP and T1 each take one drop between their two units, clear of their neighbours' plates.
+array set line_x {}
+foreach {name offset} $mixed_lines {
+    lappend line_x($name) [expr {$x0 + $offset}]
+}
+
+# Each line reaches past the upper plate of its last pair, so that TOP's line passes its
+# BUSH and B0 plates alike.
 array set line_top {}
-for {set row 0} {$row < $size} {incr row} {
-    set top $unit_top($mixed_column,$row)
-    set x [expr {$x0 + [dict get $mixed_offset $top]}]
-    set above [expr {$row + 1 < $size ? $unit_top($mixed_column,[expr {$row + 1}]) : ""}]
-    if {$top in {TOP T1} && $row > 0 && $unit_top($mixed_column,[expr {$row - 1}]) eq $top} continue
-    if {$top in {TOP T1} && $above eq $top} {
-        set y [expr {([cy $row] + [cy [expr {$row + 1}]]) / 2.0}]
-        set patch_top [cy [expr {$row + 1}]]
-    } else {
-        set y [expr {[cy $row] + $drop_y}]
-        set patch_top $y
+dict for {top lows} $mixed_pairs {
+    set line_top($top) [expr {[cy [expr {[lindex $lows end] + 1}]] + 1.85}]
+}
+
+# Cover each pair and drop it onto its line
+# Where an arm passes over another section's line, a grounded Metal3 plate under the arm
+# takes the crossing.
+dict for {top lows} $mixed_pairs {
+    set x $line_x($top)
+    foreach low $lows {
+        set y [expr {[cy $low] + $pitch_y / 2.0}]
+        rect m6 [expr {$x0 - 1.05}] [expr {[unit_y $mixed_column $low] - 1.05}] [expr {$x0 + 1.05}] \
+            [expr {[unit_y $mixed_column [expr {$low + 1}]] + 1.05}]
+        rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x0 - 1.05}] [expr {$y + 0.82}]
+        stack $x $y 2 6
+        set crossed 0
+        foreach name [array names line_top] {
+            if {$line_x($name) > $x && $line_top($name) > $y - 1.2} { set crossed 1 }
+        }
+        if {!$crossed} continue
+        set plate_left [expr {$x + 0.35}]
+        rect m3 $plate_left [expr {$y - 2.4}] [expr {$x0 - 2.4}] [expr {$y + 2.4}]
+        foreach ground $line_x(VSS) {
+            if {$ground > $plate_left + 0.4} { via 2 $ground $y x }
+        }
     }
-    rect m6 [expr {min($x - 0.82, $x0 - 1.05)}] [cy $row] [expr {max($x + 0.82, $x0 + 1.05)}] $patch_top
-    stack $x $y 2 6
-    set line_top($top) [expr {$y + 0.36}]
 }
-foreach offset $mixed_low_shields {
-    set x [expr {$x0 + $offset}]
-    rect m2 [expr {$x - 0.1}] [cy -1] [expr {$x + 0.1}] [expr {[cy [expr {$size - 1}]] + 1.0}]
-    stack $x [cy -1] 2 5
+
+# Ground the gap between every two pairs with a TopMetal1 bar, centred in the gap, from the
+# lane's left edge to the block edge's line
+set edge_shield [lindex [lsort -real $shields] 0]
+for {set low 0} {$low < $size - 2} {incr low 2} {
+    set below [expr {[unit_y $mixed_column [expr {$low + 1}]] + 1.05 + 1.65}]
+    set above [expr {[unit_y $mixed_column [expr {$low + 2}]] - 1.05 - 1.65}]
+    rect m6 [expr {$low_x + 1.05 + 1.65}] $below $edge_shield $above
 }
-foreach offset $mixed_shields {
-    set x [expr {$x0 + $offset}]
-    set low [expr {[cy 0] - 4.0}]
-    rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {[cy [expr {$size - 1}]] + 1.0}]
-    lappend drops [list VSS $x $low m2]
-}
-dict for {name offset} $mixed_offset {
-    set x [expr {$x0 + $offset}]
-    if {[dict exists $local_track $name]} {
-        set low [expr {[dict get $local_track $name] - 0.15}]
-        via 2 $x [dict get $local_track $name] x
-        local_reach $name $x
-    } else {
-        set low [expr {[cy 0] - 4.0}]
-        lappend drops [list $name $x $low m2]
+
+# Run the top lines down to their local tracks or the channel, the grounded ones to VSS
+foreach name [array names line_x] {
+    foreach x $line_x($name) {
+        set high [expr {$name eq "VSS" ? [cy [expr {$size - 1}]] + 1.85 : $line_top($name)}]
+        if {[dict exists $local_track $name]} {
+            set low [expr {[dict get $local_track $name] - 0.15}]
+            via 2 $x [dict get $local_track $name] y
+            local_reach $name $x
+        } else {
+            set low [expr {[cy 0] - 4.0}]
+            lappend drops [list $name $x $low m2]
+        }
+        rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
     }
-    rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $line_top($name)
 }
 
 # Bottom tracks on Metal4 under each row, out to a Metal2 riser per node at the right
@@ -341,24 +385,43 @@ foreach net $bottom_nets {
 }
 set track_offsets {-1.5 -0.9 -0.3 0.3 0.9 1.5}
 set riser_top [dict create]
+
+# The mixed column leaves each plate at its centre and steps to its track right of the
+# plate, so that every mixed unit meets its node alike.
+set jog_x [expr {[cx [expr {$mixed_column + 1}]] - 2.85}]
 for {set row 0} {$row < $size} {incr row} {
     set nets {}
     for {set column 0} {$column < $size} {incr column} { lappend nets $unit_bottom($column,$row) }
     set nets [lsort -unique $nets]
     set nets [lsort -command {apply {{a b} {expr {[lsearch $::bottom_nets $a] - [lsearch $::bottom_nets $b]}}}} $nets]
+
+    # Give the mixed column's own track the slot nearest its pair's gap (pairs start on even
+    # rows), which puts the two tracks of TOP alike about that gap
+    set mixed_net $unit_bottom($mixed_column,$row)
+    if {[llength $nets] > 1} {
+        set nets [lsearch -all -inline -exact -not $nets $mixed_net]
+        set nets [expr {$row % 2 == 0 ? [concat $nets $mixed_net] : [concat $mixed_net $nets]}]
+    }
     set track_y [dict create]
     foreach net $nets offset [lrange $track_offsets 0 [expr {[llength $nets] - 1}]] {
         if {[llength $nets] == 1} { set offset 0 }
         set y [expr {[cy $row] + $offset}]
         dict set track_y $net $y
         set first [lsearch -exact [lmap column [lsort -integer [array names column_top]] {set unit_bottom($column,$row)}] $net]
-        rect m4 [expr {[bottom_via $first] - 0.2}] [expr {$y - 0.15}] [expr {$riser_x($net) + 0.15}] [expr {$y + 0.15}]
+        set start [expr {[bottom_via $first] - 0.2}]
+        set plate_y [unit_y $first $row]
+        if {$first == $mixed_column && $y != $plate_y} {
+            set start [expr {$jog_x - 0.15}]
+            rect m4 [expr {[bottom_via $first] - 0.2}] [expr {$plate_y - 0.15}] [expr {$jog_x + 0.15}] [expr {$plate_y + 0.15}]
+            rect m4 $start [expr {min($y, $plate_y) - 0.15}] [expr {$jog_x + 0.15}] [expr {max($y, $plate_y) + 0.15}]
+        }
+        rect m4 $start [expr {$y - 0.15}] [expr {$riser_x($net) + 0.15}] [expr {$y + 0.15}]
         via 3 $riser_x($net) $y x
         via 2 $riser_x($net) $y
         if {![dict exists $riser_top $net] || [dict get $riser_top $net] < $y} { dict set riser_top $net $y }
     }
     for {set column 0} {$column < $size} {incr column} {
-        set y [dict get $track_y $unit_bottom($column,$row)]
+        set y [expr {$column == $mixed_column ? [unit_y $column $row] : [dict get $track_y $unit_bottom($column,$row)]}]
         rect via4 [expr {[bottom_via $column] - 0.1}] [expr {$y - 0.1}] [expr {[bottom_via $column] + 0.1}] [expr {$y + 0.1}]
     }
 }
@@ -371,13 +434,16 @@ puts "jsdac layout: array drawn"
 
 # Switch placement
 # Sections 0 and 1 sit left of the array's lower corner, right to left from the ring,
-# and every other device in one row below the channel.
+# and every other device in one row below the channel. The row starts with the switches
+# of sections 3, 2 and 4, in the order of their lane lines, so that their channel tracks
+# end short of every later section's switches. Each of the three groups ends in its NMOS:
+# a PMOS ring sits on its section's top, and a grounded ring must stand between two.
 set corner_order {XQN0 XQP0 XSN1 XSP1 XQP1 XQN1 XSN2}
-set order {}
+set order {XQP3 XSP3 XSN4 XQP2 XSP2 XSN3 XQP4 XSP4 XSN5}
 set by_name [dict create]
 foreach device $devices {
     dict set by_name [lindex $device 0] $device
-    if {[lindex $device 0] ni $corner_order} { lappend order [lindex $device 0] }
+    if {[lindex $device 0] ni [concat $corner_order $order]} { lappend order [lindex $device 0] }
 }
 
 # Generate each device and read its terminals
@@ -435,10 +501,14 @@ foreach entry $placed {
 }
 
 # Main row, left to right from the corner group's right edge
+# A grounded riser runs up between the switches of sections 3, 2, 4 and 5, since two tops'
+# risers side by side would couple over their whole height.
 set x_next [expr {$low_x - 5.2}]
 set row_y 0.0
+set riser_shields {}
 foreach name $order {
     lassign $geometry($name) cell drain gate source bulk type fingers ring_x1 ring_y1 ring_x2 ring_y2
+    if {$name in {XQP2 XQP4 XSP5}} { lappend riser_shields [expr {$x_next - 0.3}] }
     set x [expr {$x_next - $ring_x1 + 1.2}]
     lappend placed [list $name row $x]
     set x_next [expr {$x + $ring_x2 + 1.8}]
@@ -446,10 +516,16 @@ foreach name $order {
 }
 
 # Channel tracks, every net that leaves a device or the array
+# The section tops take the tracks nearest the array, so that their drops from the array
+# end above every bottom-node track and the drivers' risers end below every top track.
+# END, T8, T7, T6 and T5 come in the order of their drops, which fall outside the span of
+# every track above them. T4, T2 and T3 follow: their lane lines and their switches stand
+# in the same order, T3's first, so each of their drops ends above the tracks that span it
+# and each of their risers ends below them, and no top crosses the tracks of the three.
 set channel_nets {VSS}
-foreach net [concat {B9 BUSH BUSL} [lsort -dictionary [lmap d $devices {lindex $d 1}]] \
+foreach net [concat {END T8 T7 T6 T5 T4 T2 T3 B9 BUSH BUSL} [lsort -dictionary [lmap d $devices {lindex $d 1}]] \
         [lsort -dictionary [lmap d $devices {lindex $d 2}]] [lsort -dictionary [lmap d $devices {lindex $d 3}]] \
-        $bottom_nets {END T2 T3 T4 T5 T6 T7 T8 VDD}] {
+        $bottom_nets VDD] {
     if {$net ni $channel_nets && ![dict exists $local_track $net]} { lappend channel_nets $net }
 }
 
@@ -458,7 +534,9 @@ set shielded {}
 set shield_count 0
 foreach net $channel_nets {
     if {$net in {END T2 T3 T4 T5 T6 T7 T8}} {
-        if {![string match SHIELD* [lindex $shielded end]]} { lappend shielded SHIELD[incr shield_count] }
+        if {[lindex $shielded end] ne "VSS" && ![string match SHIELD* [lindex $shielded end]]} {
+            lappend shielded SHIELD[incr shield_count]
+        }
         lappend shielded $net SHIELD[incr shield_count]
     } else {
         lappend shielded $net
@@ -534,6 +612,14 @@ foreach entry $placed {
     }
 }
 
+# Ground the risers' shields on the VSS track
+foreach x $riser_shields {
+    set ty [track_y [track_of VSS]]
+    rect m4 [expr {$x - 0.1}] [expr {$device_y + $row_y}] [expr {$x + 0.1}] $ty
+    via 3 $x $ty y x
+    lappend drops [list VSS $x $ty m4]
+}
+
 # Land the array's Metal2 drops on their tracks
 set extent [dict create]
 foreach drop $drops {
@@ -557,6 +643,18 @@ dict for {index span} $extent {
     rect m3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
 }
 
+# Carry the lane's grounded lines between T2, T3 and T4 down beside them to the upper of
+# their two tracks, where the shorter of the two lines ends
+foreach x $line_x(VSS) {
+    set beside {}
+    foreach name {T2 T3 T4} {
+        if {abs($line_x($name) - $x) < 1.0} { lappend beside [track_y [track_of $name]] }
+    }
+    if {[llength $beside] == 2} {
+        rect m2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::max {*}$beside] - 0.15}] [expr {$x + 0.1}] [track_y [track_of VSS]]
+    }
+}
+
 # Tie the channel shields to the VSS track with a Metal2 comb left of every drop
 set channel_left [tcl::mathfunc::min {*}[lmap {index span} $extent {lindex $span 0}]]
 set channel_right [tcl::mathfunc::max {*}[lmap {index span} $extent {lindex $span 1}]]
@@ -571,10 +669,30 @@ foreach net [concat VSS [lsearch -all -inline $channel_nets SHIELD*]] {
 }
 rect m2 [expr {$comb_x - 0.1}] [expr {$lowest - 0.36}] [expr {$comb_x + 0.1}] [expr {[track_y 0] + 0.36}]
 
+# Local tracks, TOP and T1 over the lane on Metal4
+# Where TOP and T1 cross the lines of T2, T3 and T4, a grounded Metal3 plate lies between
+# them. It reaches 1.2 um past the outer line and 2.6 um either side of the track, as the
+# track's fringe reaches round a narrower plate, and the track steps down to Metal3 only
+# beyond it and at its own line. T1's plate runs into the channel's VSS track below it.
+set via_left [expr {$x0 + [tcl::mathfunc::min {*}[lmap {name offset} $mixed_lines {set offset}]] - 1.8}]
 dict for {net span} $local_extent {
     lassign $span a b
     set y [dict get $local_track $net]
-    rect m3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
+    if {$net ni {TOP T1}} {
+        rect m3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
+        continue
+    }
+    set x $line_x($net)
+    rect m3 [expr {$a - 0.25}] [expr {$y - 0.15}] $via_left [expr {$y + 0.15}]
+    via 3 $via_left $y x x
+    rect m4 $via_left [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    via 3 $x $y y y
+    set plate_left [expr {$via_left + 0.61}]
+    set plate_right [expr {$x - 0.35}]
+    rect m3 $plate_left [expr {$y - 2.6}] $plate_right [expr {$y + 2.6}]
+    foreach ground $line_x(VSS) {
+        if {$ground > $plate_left + 0.4 && $ground < $plate_right - 0.4} { via 2 $ground $y x }
+    }
 }
 
 # Ports, TOP on its local track and the rest on the channel

@@ -48,17 +48,17 @@ XSMP SMP SMP_HOLD VDD VSS sg13g2_buf_4
 XSMPB SMPB SMP_HOLD VDD VSS sg13g2_inv_4
 
 * series switches
-* Each line drives the pair of both arrays. Gate area doubles with m, so SP9 carries
-* about 0.9 pF and SPB9 about 2.4 pF.
+* Each line drives the pair of both arrays. Gate area doubles with m up to Sp4 and grows
+* more slowly after, so SP9 and SPB9 each carry about 0.15 pF with their wiring.
 XSP1 SP1 L_SP1 VDD VSS sg13g2_buf_1
 XSP2 SP2 L_SP2 VDD VSS sg13g2_buf_1
 XSP3 SP3 L_SP3 VDD VSS sg13g2_buf_1
 XSP4 SP4 L_SP4 VDD VSS sg13g2_buf_1
 XSP5 SP5 L_SP5 VDD VSS sg13g2_buf_1
-XSP6 SP6 L_SP6 VDD VSS sg13g2_buf_2
-XSP7 SP7 L_SP7 VDD VSS sg13g2_buf_4
-XSP8 SP8 L_SP8 VDD VSS sg13g2_buf_8
-XSP9 SP9 L_SP9 VDD VSS sg13g2_buf_16
+XSP6 SP6 L_SP6 VDD VSS sg13g2_buf_1
+XSP7 SP7 L_SP7 VDD VSS sg13g2_buf_2
+XSP8 SP8 L_SP8 VDD VSS sg13g2_buf_2
+XSP9 SP9 L_SP9 VDD VSS sg13g2_buf_4
 
 * series-switch complements
 * Each pair opens NMOS first, so that the PMOS channel charge cannot reach the group
@@ -76,14 +76,13 @@ XSPB2 SPB2 L_SP2 SP_DELAY5 VDD VSS sg13g2_nor2_1
 XSPB3 SPB3 L_SP3 SP_DELAY5 VDD VSS sg13g2_nor2_1
 XSPB4 SPB4 L_SP4 SP_DELAY5 VDD VSS sg13g2_nor2_1
 XSPB5 SPB5 L_SP5 SP_DELAY5 VDD VSS sg13g2_nor2_1
-XSPB6 SPB6 L_SP6 SP_DELAY5 VDD VSS sg13g2_nor2_2
+XSPB6 SPB6 L_SP6 SP_DELAY5 VDD VSS sg13g2_nor2_1
 XSPH7 SP_HOLD7 L_SP7 SP_DELAY5 VDD VSS sg13g2_or2_2
 XSPH8 SP_HOLD8 L_SP8 SP_DELAY5 VDD VSS sg13g2_or2_2
 XSPH9 SP_HOLD9 L_SP9 SP_DELAY5 VDD VSS sg13g2_or2_2
-XSPB7 SPB7 SP_HOLD7 VDD VSS sg13g2_inv_8
-XSPB8 SPB8 SP_HOLD8 VDD VSS sg13g2_inv_16
-XSPB9A SPB9 SP_HOLD9 VDD VSS sg13g2_inv_16
-XSPB9B SPB9 SP_HOLD9 VDD VSS sg13g2_inv_16
+XSPB7 SPB7 SP_HOLD7 VDD VSS sg13g2_inv_2
+XSPB8 SPB8 SP_HOLD8 VDD VSS sg13g2_inv_2
+XSPB9 SPB9 SP_HOLD9 VDD VSS sg13g2_inv_4
 
 * bottom-plate drivers, PMOS gates
 XDP0 DP0 L_UP0 VDD VSS sg13g2_inv_1

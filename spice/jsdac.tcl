@@ -6,8 +6,6 @@
 
 # Set the sizes (um)
 set unit_size    2.5
-set sp_nmos_w    0.45
-set sp_pmos_w    0.9
 set sp_length    0.3
 set sp_finger    1.6
 set drv_w9       4.0
@@ -108,22 +106,32 @@ puts stderr "jsdac.tcl: node Bi carries 2^i units, $total in all"
 # Write the series switches
 puts stderr "jsdac.tcl: writing Sp1..Sp9"
 puts ""
-puts "* Series switches Sp1..Sp9, each 2^(m-1) times Sp1, NMOS towards the joined group and"
-puts "* PMOS towards section m. Each PMOS sits in its own n-well tied to the section top it"
-puts "* faces, so its one junction that sees a swing is at zero bias."
+puts "* Series switches Sp1..Sp9, NMOS towards the joined group and PMOS towards section m."
+puts "* Each PMOS sits in its own n-well tied to the section top it faces, so its one"
+puts "* junction that sees a swing is at zero bias."
 puts "* Sp1: 223 kOhm at VCM and 463 kOhm at VCM - 30 mV at ss_cold, so R*Cu is 5 ns."
-puts "* l=0.3u lowers Vthn from 0.55 V to 0.41 V at ss_cold. The PMOS is twice as wide"
-puts "* because it limits the pair below VCM."
-puts "* Every Sp keeps R times its join capacitance near 5 ns. Sizing each join alone by"
-puts "* the half period would allow 3 to 5 times less width above Sp5."
+puts "* l=0.3u lowers Vthn from 0.55 V to 0.41 V at ss_cold. Up to Sp4 each switch is twice"
+puts "* the one before, and the PMOS twice its NMOS because it limits the pair below VCM."
+puts "* From Sp5 each join is sized by the half period it has at ss_cold: R times the join's"
+puts "* series capacitance stays within a quarter of T/2 / ln(10 * 2^(10-m)), 3 to 12 ns. Their"
+puts "* PMOS is as wide as the NMOS. Wider pairs, as in the first cut, put up to 0.5 pC on the"
+puts "* floating tops at the sampling edge, which lifted the DAC's floating bottoms 0.11 V"
+puts "* above the sample while the replica's stay at VSS."
 puts "* The wells' capacitance to the substrate, like every wire's, comes from the drawn"
 puts "* array (layout/jsdac.tcl) through extraction; this netlist carries none."
-for {set m 1} {$m < 10} {incr m} {
-    set scale [expr {1 << ($m - 1)}]
+foreach {m wn wp} {
+    1 0.45 0.9
+    2 0.9  1.8
+    3 1.8  3.6
+    4 3.6  7.2
+    5 3.6  3.6
+    6 4.8  4.8
+    7 7.2  7.2
+    8 9.6  9.6
+    9 14.4 14.4
+} {
     set group [top [expr {$m - 1}]]
     set section [top $m]
-    set wn [expr {$sp_nmos_w * $scale}]
-    set wp [expr {$sp_pmos_w * $scale}]
     set fingers_n [fingers $wn $sp_finger]
     set fingers_p [fingers $wp [expr {2 * $sp_finger}]]
     puts ""

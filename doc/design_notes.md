@@ -125,13 +125,13 @@ Revision 3 (doc/revision3.md) gives every section top of both arrays its own swi
 
 ## Drawn array, first cut
 
-layout/jsdac.tcl draws jsdac from the kit's cap_cmim, sg13_lv_nmos and sg13_lv_pmos generators: 1024 units of 5.0 x 6.2 um pitch in a 32 x 32 grid inside a ring of 132 dummy units on VSS, one section top a column on TopMetal1, the END, T8, T7 and T6 columns in mirrored pairs about the centre, and the same row pattern of bottom nodes in every column (B9, B8, B7 and B6 rows mirrored about the centre row), so each of the large sections has its centroid at the array's centre. The switches and drivers sit in one row below a Metal3 channel, each PMOS of a series or section switch in its own guard ring tied to its section top. The area is 466.8 x 288.3 um.
+layout/jsdac.tcl draws jsdac from the kit's cap_cmim, sg13_lv_nmos and sg13_lv_pmos generators: 1024 units of 5.0 x 6.2 um pitch in a 32 x 32 grid inside a ring of 132 dummy units on VSS, one section top a column on TopMetal1, the END, T8, T7 and T6 columns in mirrored pairs about the centre, and the same row pattern of bottom nodes in every column (B9, B8, B7 and B6 rows mirrored about the centre row), so each of the large sections has its centroid at the array's centre. The switches and drivers sit in one row below a Metal3 channel, each PMOS of a series or section switch in its own guard ring tied to its section top. The area was 466.8 x 288.3 um; the cell is now smaller (below, DC inputs just above 1/4 and 1/2 of full scale).
 
 **TOP at 130 fF.** The first cut ran TOP and T1 down the mixed column on Metal2 between grounded shields: TOP extracted at 130 fF, which would have cut a(0) from 0.58 to about 0.12. Section 0's and section 1's units now sit at the corner next to their switches, with a few um of wire and spacing instead of shields: TOP extracts at 7.65 fF and T1 at 13.0 fF.
 
 **DRC.** The generator's default guard ring put its implant within 0.3 um of the gate (pSD.i, pSD.j), which `diff_gate_space 0.3` clears, and narrow fingers crowded the gate contact into the source and drain pads, which `gate_to_polycont 0.4` clears. The kit's DRC decks then report no error, and `signoff extract` matches the schematic.
 
-**Coupling of TOP and T1 (design review C1).** TOP couples 0.49 fF to BUSH and 0.44 fF to B0, and T1 0.79 fF to B9, against the 0.08 fF that the review set; TOP to B9 is 0.039 fF. Each of these is the fringe of a node's own units to their own bottom plates, about 0.5 fF a unit all over the array, which no wiring removes. Whether the review's limit was meant to exclude a unit's own plates, and what these couplings do at 1/4 and 3/4 of full scale, is for the extracted runs.
+**Coupling of TOP and T1 (design review C1).** TOP couples 0.49 fF to BUSH and 0.44 fF to B0, and T1 0.79 fF to B9, against the 0.08 fF that the review set; TOP to B9 is 0.039 fF. Each of these is the fringe of a node's own units to their own bottom plates, about 0.5 fF a unit all over the array, which no wiring removes. A unit's own fringe is harmless as long as every unit has the same; where it differs, it moves the thresholds (below, DC inputs just above 1/4 and 1/2 of full scale).
 
 **Hold drift after revision 3.** The hold-drift bench, moved to the new timeline, reads 3.98 LSB at ff_hot (code 1003, with 1.5 to 3.8 LSB at the other five inputs), against 15.1 LSB in revision 2: the bottom-plate charge is gone, and what is left is the tops' own drift and the PMOS gate current of the series and section switches into their tops, which the replica sees only at VCM (design review V2). At ss_cold the deck first failed to find its operating point, like the code-widths deck, and both now ramp their supplies from zero as the convert deck does; the hold-drift transient then stopped with "timestep too small" at 78.0 us, with trouble at the supply node of its first instance, on a forced line edge. A deck of this bench prints no figure when its transient stops short.
 
@@ -149,7 +149,7 @@ The converter's benches now simulate the drawn array. `make pex` runs `signoff e
 
 **Open Sp2 current on the raw extraction.** With one instance a finger, dac_switches read 13.2 pA through the open Sp2 at tt (at most 6 pA), against 0.93 pA on the schematic and 1.26 pA on the merged netlist. The merged netlist holds the same devices and diffusion areas, so the difference lies in how the kit's model treats one-finger instances. The converter's rows use the merged netlist, and the raw figure is recorded here.
 
-**TOP and T1 against design review C1.** With grounded lines beside them, TOP couples 0.24 fF to T1 and T1 0.24 fF to T2 (0.65 and 1.51 fF on the first cut), and TOP to B9 less than 0.01 fF. T1 and T2 both move at decision 0, so the review's 0.08 fF is not met. Where the remaining coupling is drawn has not been traced. SP1 couples 0.20 fF to TOP, which the replica, drawn alike and on the same SP1 line, matches.
+**TOP and T1 against design review C1.** With grounded lines beside them, TOP coupled 0.24 fF to T1 and T1 0.24 fF to T2 (0.65 and 1.51 fF on the first cut), and TOP to B9 less than 0.01 fF. SP1 couples 0.20 fF to TOP, which the replica, drawn alike and on the same SP1 line, matches. The couplings that remained are covered below.
 
 ## Sampling settle at 200 kS/s
 
@@ -214,7 +214,29 @@ These runs were made on the first drawn cut, before the section tops were shield
 
 **Offset at the sampling edge.** With all coupling of the top network moved to ground, decisions 0 and 1 still read 0.4 to 0.8 mV high (1 to 2 LSB). When SND and SNDB switch, the DAC's bottoms reach ground only through the drivers, the input gate and the source, while the replica's sit on VSS. The switch charge and the VCM dip (about 70 mV) therefore leave different charges on the two arrays' tops.
 
-**Attempts on the offset.** Both ran on the extracted first cut with the coupling of the top network moved to ground. In the first, the replica's bottom bus went to a node with 2 pF of cap_cmim and 10 kOhm of rppd to VSS, a copy of the input network: 512.5, 256.5 and 768.5 LSB read 512, 256 and 768 at tt, but the bus recovered too slowly after each Sp edge and decision 9 read 2.1 mV high where 0.3 mV was due. In the second, an NMOS on REF also holds that bus on VSS while the references are connected: every residue came within 0.3 mV of its ideal value at tt and the codes were right, and at ss_cold 768.5 LSB after a 0.5 V step read 767, which the 200 kS/s settle may explain. It costs about 1,200 um^2 of MIM per converter and no static current, but it copies the bench's source, so a different source impedance leaves part of the offset. It changes what the replica is, so it waits for a review of the plan before it is built, and it has not been run on the shielded array, through the transitions deck or at ff_hot.
+**Attempts on the offset.** Both ran on the extracted first cut with the coupling of the top network moved to ground. In the first, the replica's bottom bus went to a node with 2 pF of cap_cmim and 10 kOhm of rppd to VSS, a copy of the input network: 512.5, 256.5 and 768.5 LSB read 512, 256 and 768 at tt, but the bus recovered too slowly after each Sp edge and decision 9 read 2.1 mV high where 0.3 mV was due. In the second, an NMOS on REF also holds that bus on VSS while the references are connected: every residue came within 0.3 mV of its ideal value at tt and the codes were right, and at ss_cold 768.5 LSB after a 0.5 V step read 767, which the 200 kS/s settle may explain. It costs about 1,200 um^2 of MIM per converter and no static current, but it copies the bench's source, so a different source impedance leaves part of the offset. It changes what the replica is, so it would need a review of the plan before it is built. Its later run on the repaired array is recorded below.
+
+## DC inputs just above 1/4 and 1/2 of full scale
+
+**Inputs that read 3 LSB low.** The windows bench converts 514.5 and 258.3 LSB at 200 kS/s, each after the other and after itself. Before the repair it read 511 for 514.5 LSB at tt, ss_cold and ff_hot, after either input, and at ff_hot 258.3 LSB after itself read 255. The convert bench had not shown it, because its six fast inputs lie outside the windows in which the first decisions err. Scratch copies of the windows deck that convert 0.5 V and then one input, reading TOP - TOPR 1 ns before each latch strobe, measured the decisions directly: a pair of inputs 2.5 LSB either side of a decision's threshold gives a(k) and the offset. Before the repair, at tt, decision 0 (pair 509.5 and 514.5 LSB) sat 3.0 LSB high, decision 1 (253.5 and 258.5) 2.2 LSB and decision 2 (381.5 and 386.5) 1.4 LSB, all input-referred. Three causes add up.
+
+**Uneven strays of the drawn tops.** Every top couples 3 to 6 % of a unit to its own bottom nodes through its wiring and the TopMetal1 over the plates, and the share differed from section to section and node to node: TOP 0.492 fF to BUSH against 0.449 fF to B0, T1 0.372 fF a unit, T3 up to 0.61 fF, the B5 units in the outer row 0.30 fF. Such a stray acts as part of a unit. Decision 0 is made on section 0's two units alone, so 0.043 fF of imbalance moves its threshold about 1 LSB. The same netlist with every top-to-bottom stray moved to VSS read decision 0 at 1.68 LSB instead of 3.03.
+
+**The sampling edge lifts the DAC's floating network.** When the section switches, Send, Sinn and Sp open, their PMOS put their channel charge on the tops. Once the input gate has opened, the DAC's bottoms float with their tops, and the whole network rose 0.112 V above the sample at tt, while the replica's bottoms stay on VSS. The charge of a top is not changed by this, but TOP's own switches split their charge differently on a floating network, and TOP sees the DAC's later tops and middle nodes, which sit higher than the replica's. In the same netlist with the strays to VSS, decision 0 moved with the lift: 1.68 LSB at 0.112 V, 0.83 at 0.053 V, 0.61 at 0.035 V and 0.47 at 0.023 V. What did not move it: 50 pF on VCM (1.68 LSB), and the replica's bottoms held at 0.5 V through both drivers (1.79). A 50 Ohm source took it to 1.06 LSB and the replica bus of the first drawn cut (a copy of the input gate, 2 pF and 10 kOhm, and an NMOS on REF) to 1.12, because the replica's bus returns to VSS at fall 4 while the DAC's undecided bottoms keep the lift until their decisions.
+
+**Later tops that swing with the decided nodes.** B9 is decided at decision 0, B8 at decision 1 and so on, and every later section has units on those nodes. Its top floats, and the undecided bottoms float with it, so it follows each decided node by most of its step: T8 moved 0.23 V when B9 stepped 0.28 V in a transient. Any capacitance from the joined group to a later top then shifts the threshold, by about 2 LSB per fF at decision 1 and 1 LSB per fF at decision 2. This is the full form of design review C1. TOP to T1 is harmless, because T1's bottoms move only after decision 0 and T1 joins the group at the same edge.
+
+**Attempt 1, the replica bus.** The replica bus of the first drawn cut, run on the unrepaired shielded array at tt, took decision 0 from 1.68 to 1.12 LSB (strays to VSS). On the repaired array it reads decision 0 at 0.34 LSB, decision 1 at -0.04 and decision 2 at -0.15 at tt, against 0.52, 0.19 and -0.22 without it. It changes what the replica is, and it copies the bench's 10 kOhm and 2 pF, so it was not built for 0.18 LSB.
+
+**Attempt 2, Sp sized by the time each join has.** Sp1..Sp9 doubled from switch to switch up to 115 and 230 um for Sp9, about 30 times the conductance that Sp9's join needs at ss_cold. Sp5..Sp9 are now sized so that R times the join's series capacitance stays within a quarter of T/2 / ln(10 * 2^(10-m)) at ss_cold (3.6, 4.8, 7.2, 9.6 and 14.4 um, PMOS as wide as NMOS), and ctrlbuf's SP and SPB buffers shrank with their load. Sp9 reads 4.8 kOhm at ss_cold, 12 ns on its 2.5 pF join against 52 ns allowed. The lift fell from 0.112 to 0.035 V at tt, and decision 0 from 1.68 to 0.61 LSB with the strays to VSS (0.64 at ss_cold, 0.62 at ff_hot). Less gate area on the floating tops also cut the hold drift at ff_hot from 2.91 LSB (CI run of bbdf716) to 1.49 LSB, and the power at 200 kS/s from 15.4 to 14.8 uW at tt. Halving the section switches and Send as well brought the lift to 0.023 V and decision 0 to 0.47 LSB, but was not taken, because the sampling settle, already pending, would slow.
+
+**Attempt 3, the drawing.** layout/jsdac.tcl now gives every unit the same surroundings. The mixed column holds sections 0 to 4 in pairs of rows (TOP on rows 0 and 1, T1 on 2 and 3, T2 on the two centre pairs, T3 on the four around them, T4 on the rest), each pair with one TopMetal1 patch, its drop in the pair's gap and its Metal2 line in a lane beside the column with grounded lines between the section lines. Grounded TopMetal1 bars lie between pairs of different sections, TOP's BUSH and B0 tracks sit mirror-symmetric about its pair's gap, and a grounded Metal5 strip fills the gap between rows 0 and 1. In the channel the section tops take the tracks nearest the array, so no top crosses a bottom-node track, and the switch row starts with the T3, T2 and T4 groups in the lane's order, with grounded risers between the groups. Every unit of the mixed column now couples 0.398 to 0.403 fF to its own bottom, and TOP and T1 together couple 0.044 fF to all later tops. tools/thresholds.tcl computes every decision threshold of every code path from the extracted capacitance, with each later top and undecided bottom floating, and signoff/jsdac.toml holds it under the row threshold_error (0.25 LSB). On the first drawn cut's extraction it reads 1.68 LSB (decision 2; 1.03 at decision 0), and now 0.107 LSB. The cell shrank from 1.382e5 to 9.05e4 um^2, because the narrower switches shortened the switch row that set its width.
+
+**Tried and not kept.** Opening each section switch and Send PMOS first, so that the NMOS charge goes to VCM, read decision 0 at 3.66 LSB: with the middle node on VCM, the top takes a share of the PMOS charge that depends on how soft its bottoms are. Driving SND from buf_1 instead of buf_8 read decision 0 at 0.36, 0.31 and 0.66 LSB at tt, ss_cold and ff_hot, but decision 2 at -0.56 and -0.66 LSB at tt and ss_cold.
+
+**After the repair.** The decision offsets on the repaired array are +0.52, +0.19 and -0.22 LSB at tt, +0.61, +0.28 and +0.03 at ss_cold, and +0.52, +0.29 and -0.94 at ff_hot (decisions 0, 1 and 2). Decision 0 keeps about half an LSB from the sampling edge at every corner.
+
+**Decision 0 and unit mismatch.** Because decision 0 is made on two units, a unit sigma of 0.4 % gives its threshold a sigma of about 1.4 LSB, where a binary-weighted array would give a small fraction of that. The mismatch run of the whole converter (pending) is where this will show.
 
 ## CI time with the drawn array
 
