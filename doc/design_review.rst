@@ -111,11 +111,11 @@ whose figure is not met yet, stand in ``signoff/pending``.
        from the extracted capacitance, later tops floating); ``transitions``
        and ``windows`` on the extracted array at every corner.
    * - W1
-     - DC inputs just above 1/2 and 1/4 of full scale read 3 LSB low: uneven
-       top strays, later tops coupled to the group, and a 0.11 V lift of the
-       DAC's floating bottoms at the sampling edge.
+     - Inputs just above 1/2 and 1/4 of full scale read 3 LSB low: uneven
+       strays, group coupling to later tops, a 0.11 V edge lift of DAC
+       bottoms.
      - S
-     - Even unit surroundings and shields; Sp5..Sp9 sized by time.
+     - Even unit surroundings; Sp5..Sp9 sized by time.
      - ``windows``; ``thresholds``.
    * - C2
      - With Send open and Sp still closed for T/2, a moving input shifts charge

@@ -37,13 +37,13 @@ Every bench that holds the array simulates the drawn array (layout/jsdac.tcl) th
 | VCM against VDD/2 | 17.2 mV at tt, 13.5 at ss_cold, 16.8 at ff_hot | 20 mV | vcm, both arrays as load | extracted |
 | Sampling settle, full-scale step, 200 kS/s | 1.16 LSB at tt, 1.39 at ss_cold, 0.91 at ff_hot (not met) | 0.25 LSB | vcm, both arrays as load | extracted |
 | Sampling settle, full-scale step, 20 kS/s | 0.013 LSB at tt, 0.0035 at ss_cold, 0.21 at ff_hot | 0.25 LSB | vcm, both arrays as load | extracted |
-| Input history, 98% after 2% (20 kS/s), 0.59 V after 0.41 V (200 kS/s) | 0 LSB at tt, ss_cold and ff_hot | 1 LSB | history (CI run of bbdf716, before Sp5..Sp9 were narrowed) | extracted |
-| Full-scale step 50 ns after the sampling instant | 0 LSB at tt, 1 at ss_cold, 0 at ff_hot | 2 LSB | history (CI run of bbdf716, before Sp5..Sp9 were narrowed) | extracted |
-| Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 1.49 LSB at ff_hot (not met); 0.57 LSB at tt and 0.31 at ss_cold in the CI run of bbdf716, before Sp5..Sp9 were narrowed | 0.25 LSB | hold_drift, ff_hot | extracted |
-| Array decision error, forced codes, both arrays / LSB decision against the others | 0.72 / 0.20 LSB at tt, 0.80 / 0.34 at ss_cold, 1.02 / 0.16 at ff_hot | 2 / 0.5 LSB | code_widths | extracted |
+| Input history, 98% after 2% (20 kS/s), 0.59 V after 0.41 V (200 kS/s) | 1 LSB at tt and ss_cold, 0 at ff_hot (0.59 V read 603 after 0.41 V and 604 after itself) | 1 LSB | history (CI run of c51d76e) | extracted |
+| Full-scale step 50 ns after the sampling instant | 1 LSB at tt, ss_cold and ff_hot | 2 LSB | history (CI run of c51d76e) | extracted |
+| Hold drift, TOP - TOPR at every decision, six forced codes, 20 kS/s | 0.254 LSB at tt and 2.57 at ff_hot (not met), 0.210 at ss_cold | 0.25 LSB | hold_drift (CI run of c51d76e) | extracted |
+| Array decision error, forced codes, both arrays / LSB decision against the others | 0.72 / 0.20 LSB at tt, 0.80 / 0.34 at ss_cold, 1.02 / 0.16 at ff_hot | 2 / 0.5 LSB | code_widths (CI run of c51d76e) | extracted |
 | Decision thresholds from the extracted array's capacitance, every code path | within 0.107 LSB | 0.25 LSB | thresholds (signoff/jsdac.toml) | extracted |
-| Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt (not met): 767.5 and 768.5 LSB both read 767, while the pairs at 1/4 and 1/2 read one code apart | 0 | transitions, tt | extracted |
-| Ramp at a near-Nyquist slope, against the source | 41 LSB at tt, 49 at ss_cold (not met); within 1 and 2 LSB of the source a common delay earlier | 1 LSB | ramp (CI run of bbdf716, before Sp5..Sp9 were narrowed) | extracted |
+| Step across 1/4, 1/2, 3/4 of full scale, less one | 1 LSB at tt, ss_cold and ff_hot (not met): 767.5 and 768.5 LSB both read 767 at every corner, 511.5 and 512.5 LSB both read 511 at ss_cold, and 511.5 LSB read 510 at ff_hot; the pair at 1/4 reads one code apart at every corner | 0 | transitions (CI run of c51d76e) | extracted |
+| Ramp at a near-Nyquist slope, against the source | 41 LSB at tt, 47 at ss_cold (not met); within 1 LSB of the source a common delay (146 and 163 ns) earlier | 1 LSB | ramp (CI run of c51d76e) | extracted |
 | Section switches' R*C spread, sections 0 to 8 | 0.82 ns at tt, 1.92 at ss_cold, 0.80 at ff_hot | 2 ns | dac_sections (signoff/jsdac.toml) | extracted |
 | Send / Sinn resistance at VCM | 0.58 / 0.58 kOhm at tt, 1.33 / 1.33 at ss_cold | 2 kOhm | sampler_switches | schematic |
 | jsdac DRC and LVS | no DRC error in the kit's deck, LVS match | | signoff run signoff/jsdac.toml | drawn array |

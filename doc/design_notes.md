@@ -228,13 +228,13 @@ These runs were made on the first drawn cut, before the section tops were shield
 
 **Attempt 1, the replica bus.** The replica bus of the first drawn cut, run on the unrepaired shielded array at tt, took decision 0 from 1.68 to 1.12 LSB (strays to VSS). On the repaired array it reads decision 0 at 0.34 LSB, decision 1 at -0.04 and decision 2 at -0.15 at tt, against 0.52, 0.19 and -0.22 without it. It changes what the replica is, and it copies the bench's 10 kOhm and 2 pF, so it was not built for 0.18 LSB.
 
-**Attempt 2, Sp sized by the time each join has.** Sp1..Sp9 doubled from switch to switch up to 115 and 230 um for Sp9, about 30 times the conductance that Sp9's join needs at ss_cold. Sp5..Sp9 are now sized so that R times the join's series capacitance stays within a quarter of T/2 / ln(10 * 2^(10-m)) at ss_cold (3.6, 4.8, 7.2, 9.6 and 14.4 um, PMOS as wide as NMOS), and ctrlbuf's SP and SPB buffers shrank with their load. Sp9 reads 4.8 kOhm at ss_cold, 12 ns on its 2.5 pF join against 52 ns allowed. The lift fell from 0.112 to 0.035 V at tt, and decision 0 from 1.68 to 0.61 LSB with the strays to VSS (0.64 at ss_cold, 0.62 at ff_hot). Less gate area on the floating tops also cut the hold drift at ff_hot from 2.91 LSB (CI run of bbdf716) to 1.49 LSB, and the power at 200 kS/s from 15.4 to 14.8 uW at tt. Halving the section switches and Send as well brought the lift to 0.023 V and decision 0 to 0.47 LSB, but was not taken, because the sampling settle, already pending, would slow.
+**Attempt 2, Sp sized by the time each join has.** Sp1..Sp9 doubled from switch to switch up to 115 and 230 um for Sp9, about 30 times the conductance that Sp9's join needs at ss_cold. Sp5..Sp9 are now sized so that R times the join's series capacitance stays within a quarter of T/2 / ln(10 * 2^(10-m)) at ss_cold (3.6, 4.8, 7.2, 9.6 and 14.4 um, PMOS as wide as NMOS), and ctrlbuf's SP and SPB buffers shrank with their load. Sp9 reads 4.8 kOhm at ss_cold, 12 ns on its 2.5 pF join against 52 ns allowed. The lift fell from 0.112 to 0.035 V at tt, and decision 0 from 1.68 to 0.61 LSB with the strays to VSS (0.64 at ss_cold, 0.62 at ff_hot). Less gate area on the floating tops also cut the hold drift at ff_hot from 2.91 LSB (CI run of bbdf716) to 1.49 LSB on the first of the three drawings below, and the power at 200 kS/s from 15.4 to 14.8 uW at tt. On the final drawing the CI run of c51d76e reads the hold drift at 0.254 LSB at tt, 0.210 at ss_cold and 2.57 at ff_hot (0.57, 0.31 and 2.91 before); why ff_hot rose again with the last two drawings is not traced. Halving the section switches and Send as well brought the lift to 0.023 V and decision 0 to 0.47 LSB, but was not taken, because the sampling settle, already pending, would slow.
 
 **Attempt 3, the drawing.** layout/jsdac.tcl now gives every unit the same surroundings. The mixed column holds sections 0 to 4 in pairs of rows (TOP on rows 0 and 1, T1 on 2 and 3, T2 on the two centre pairs, T3 on the four around them, T4 on the rest), each pair with one TopMetal1 patch, its drop in the pair's gap and its Metal2 line in a lane beside the column with grounded lines between the section lines. Grounded TopMetal1 bars lie between pairs of different sections, TOP's BUSH and B0 tracks sit mirror-symmetric about its pair's gap, and a grounded Metal5 strip fills the gap between rows 0 and 1. In the channel the section tops take the tracks nearest the array, so no top crosses a bottom-node track, and the switch row starts with the T3, T2 and T4 groups in the lane's order, with grounded risers between the groups. Every unit of the mixed column now couples 0.398 to 0.403 fF to its own bottom, and TOP and T1 together couple 0.044 fF to all later tops. tools/thresholds.tcl computes every decision threshold of every code path from the extracted capacitance, with each later top and undecided bottom floating, and signoff/jsdac.toml holds it under the row threshold_error (0.25 LSB). On the first drawn cut's extraction it reads 1.68 LSB (decision 2; 1.03 at decision 0), and now 0.107 LSB. The cell shrank from 1.382e5 to 9.05e4 um^2, because the narrower switches shortened the switch row that set its width.
 
 **Tried and not kept.** Opening each section switch and Send PMOS first, so that the NMOS charge goes to VCM, read decision 0 at 3.66 LSB: with the middle node on VCM, the top takes a share of the PMOS charge that depends on how soft its bottoms are. Driving SND from buf_1 instead of buf_8 read decision 0 at 0.36, 0.31 and 0.66 LSB at tt, ss_cold and ff_hot, but decision 2 at -0.56 and -0.66 LSB at tt and ss_cold.
 
-**After the repair.** The decision offsets on the repaired array are +0.52, +0.19 and -0.22 LSB at tt, +0.61, +0.28 and +0.03 at ss_cold, and +0.52, +0.29 and -0.94 at ff_hot (decisions 0, 1 and 2). Decision 0 keeps about half an LSB from the sampling edge at every corner.
+**After the repair.** The CI run of c51d76e reads the windows bench at 0 LSB at tt and ff_hot and 1 LSB at ss_cold (514.5 LSB after 258.3 LSB read 513), and the forced-code bench at 0.72, 0.80 and 1.02 LSB of worst decision error. The decision offsets on the repaired array are +0.52, +0.19 and -0.22 LSB at tt, +0.61, +0.28 and +0.03 at ss_cold, and +0.52, +0.29 and -0.94 at ff_hot (decisions 0, 1 and 2). Decision 0 keeps about half an LSB from the sampling edge at every corner.
 
 **Decision 0 and unit mismatch.** Because decision 0 is made on two units, a unit sigma of 0.4 % gives its threshold a sigma of about 1.4 LSB, where a binary-weighted array would give a small fraction of that. The mismatch run of the whole converter (pending) is where this will show.
 
@@ -243,3 +243,5 @@ These runs were made on the first drawn cut, before the section tops were shield
 The landing CI run of revision 3 (8f1942d) took 3844 s, 64 minutes, against the 30-minute aim; the whole-converter decks and code_widths, which hold two arrays each, take most of it. With the drawn array in every bench that holds it, each of those runs takes about a quarter longer than on the schematic, even with the fingers merged (6.3 against 5.0 minutes for the first 12 us of convert at tt), so code_widths and hold_drift now have 100 minutes a corner. `.ci/run` prints the wall time of each stage.
 
 **First CI run on the drawn array.** `bash .ci/run` on a clean clone of bbdf716 took 60 min 51 s and failed on four rows that the drawn array misses and the pending list did not yet hold. The forced-code bench read a worst decision error of 2.96, 2.67 and 3.66 LSB and an LSB-decision step of 0.79, 0.75 and 0.94 LSB at tt, ss_cold and ff_hot (2 and 0.5 LSB allowed; 1.08 to 1.22 and 0.32 to 0.46 on the schematic), while convert, on the same netlist, read every code within 1 LSB at every corner. The cause is not traced yet; the tops' larger capacitance to the grounded shields changes the attenuation that the bench fits, and the sampling edge leaves the two arrays' tops at different levels (hold drift, above), which are the first suspects. The vcm deck with both arrays stopped with "timestep too small" at 3.0018 us at ss_cold (trouble at node vdd) on the merged extraction, where the unmerged extraction had run through. These rows now stand in signoff/pending with their figures. In the same run hold_drift read 0.57 LSB at tt and 0.31 at ss_cold, where it had stopped before.
+
+**CI run after the repair of the windows fault.** `bash .ci/run` on a clean clone of c51d76e, with an empty HOME, took 49 min 57 s and passed: jsdac SIGNOFF PASS, ophel SIGNOFF OPEN with every failing row on the pending list, faults 2 of 2 caught.
