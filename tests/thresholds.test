@@ -86,7 +86,7 @@ test thresholds-missing "a missing netlist fails" -body {
 
 test thresholds-garbled "a garbled capacitor value fails" -body {
     ::ophel::thresholds::read_array [array_with {"Cextra TOP BUSH 1q"}]
-} -returnCodes error -result {thresholds: cannot read the number '1q'}
+} -returnCodes error -result {cannot read the number 1q}
 
 test thresholds-size "a unit without its size fails" -body {
     ::ophel::thresholds::read_array [array_with {"Xextra T1 B9 cap_cmim l=2.5u"}]

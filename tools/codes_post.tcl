@@ -11,6 +11,14 @@ proc fail {message} {
     exit 1
 }
 
+# Words for the input that came before a conversion
+proc preceding {conversions index format} {
+    if {$index == 0} {
+        return "after reset"
+    }
+    return [format "after $format V" [lindex $conversions $index-1 1]]
+}
+
 if {[llength $argv] != 1} {
     fail "usage: codes_post.tcl BENCH (reads BENCH_plan.txt and BENCH_codes.txt)"
 }
@@ -65,12 +73,8 @@ if {[catch {
                 set words {}
                 foreach index $indices value [lrange $codes 0 1] {
                     set input [lindex $conversions $index 1]
-                    if {$index > 0} {
-                        set before [format "after %.4f V" [lindex $conversions $index-1 1]]
-                    } else {
-                        set before "after reset"
-                    }
-                    lappend words [format "conversion %d (%.4f V %s) code %d" $index $input $before $value]
+                    lappend words [format "conversion %d (%.4f V %s) code %d" $index $input \
+                        [preceding $conversions $index %.4f] $value]
                 }
                 puts [format "history %s: %s, difference %+d LSB" $label [join $words ", "] [lindex $codes 2]]
                 dict lappend errors history_error_lsb [lindex $codes 2]
@@ -92,13 +96,8 @@ if {[catch {
             level {
                 foreach index $indices {
                     lassign [::ophel::scores::ramp $conversions $index $vref] input code ideal error
-                    if {$index > 0} {
-                        set before [format "after %.5f V" [lindex $conversions $index-1 1]]
-                    } else {
-                        set before "after reset"
-                    }
                     puts [format "level %s: conversion %d (%.5f V %s) code %d, ideal %d, error %+d LSB" \
-                        $label $index $input $before $code $ideal $error]
+                        $label $index $input [preceding $conversions $index %.5f] $code $ideal $error]
                     dict lappend errors code_error_lsb $error
                 }
             }

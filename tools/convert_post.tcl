@@ -5,10 +5,7 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require ophel::energy
 package require ophel::codes
 package require ophel::logic_power
-
-# Nominal cap_cmim density of the kit: 1.5 fF/um^2 and 0.04 fF/um of edge.
-set mim_area 1.5e-15
-set mim_edge 40e-18
+package require ophel::thresholds
 
 proc fail {message} {
     puts stderr "convert_post: $message"
@@ -36,7 +33,7 @@ proc drawn_capacitance {netlist cell} {
                 close $channel
                 fail "cannot read the size of: $line"
             }
-            set total [expr {$total + $::mim_area * $width * $length + $::mim_edge * 2 * ($width + $length)}]
+            set total [expr {$total + [::ophel::thresholds::unit_capacitance $width $length]}]
             incr units
         }
     }

@@ -2,10 +2,12 @@
 # Static decision thresholds of the junction-split array
 
 package require Tcl 8.6
+lappend auto_path [file dirname [file normalize [info script]]]
+package require ophel::fingers
 package provide ophel::thresholds 1.0
 
 namespace eval ::ophel::thresholds {
-    namespace export read_array threshold errors
+    namespace export unit_capacitance read_array threshold errors
 
     # Nominal cap_cmim of the kit: 1.5 fF/um^2 and 0.04 fF/um of edge
     variable mim_area 1.5e-15
@@ -16,21 +18,17 @@ namespace eval ::ophel::thresholds {
     variable bottoms {bush b0 b1 b2 b3 b4 b5 b6 b7 b8 b9}
 }
 
-# Read a number with an optional SPICE scale suffix.
-proc ::ophel::thresholds::value {text} {
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$} $text -> number suffix]} {
-        error "thresholds: cannot read the number '$text'"
-    }
-    set scale [dict create {} 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6]
-    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+# Capacitance of one cap_cmim unit at the kit's nominal density, sizes in um
+proc ::ophel::thresholds::unit_capacitance {width length} {
+    variable mim_area
+    variable mim_edge
+    return [expr {$mim_area * $width * $length + $mim_edge * 2 * ($width + $length)}]
 }
 
 # Capacitance from every section top and bottom node to every other net of one
 # subcircuit: the drawn units at the kit's nominal density and every capacitor.
 # Returns a dict keyed by "node net", in both orders where both are tops or bottoms.
 proc ::ophel::thresholds::read_array {path {cell jsdac}} {
-    variable mim_area
-    variable mim_edge
     variable tops
     variable bottoms
     if {![file readable $path]} {
@@ -62,11 +60,10 @@ proc ::ophel::thresholds::read_array {path {cell jsdac}} {
             if {![regexp {\mw\s*=\s*(\S+)} $line -> width] || ![regexp {\ml\s*=\s*(\S+)} $line -> length]} {
                 error "thresholds: cannot read the size of: $line"
             }
-            set width [expr {[value $width] * 1e6}]
-            set length [expr {[value $length] * 1e6}]
-            set value [expr {$mim_area * $width * $length + $mim_edge * 2 * ($width + $length)}]
+            set value [unit_capacitance [expr {[::ophel::fingers::value $width] * 1e6}] \
+                [expr {[::ophel::fingers::value $length] * 1e6}]]
         } elseif {[string index $name 0] eq "c"} {
-            set value [value [lindex $fields 3]]
+            set value [::ophel::fingers::value [lindex $fields 3]]
         } else {
             continue
         }
